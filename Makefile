@@ -1,0 +1,50 @@
+# nersize and its blocks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+BLOCK := blocks/rc_oscillator
+CELLS := comparator_h comparator_l
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+.PHONY: all kit netlist layout test signoff clean
+
+all: netlist layout
+
+kit:
+	@test "$(PDK)" = ihp-sg13g2 || { echo "error: PDK=$(PDK) is not supported, the blocks are drawn in ihp-sg13g2" >&2; exit 1; }
+	@test -d "$(KIT)/libs.tech" || { echo "error: no kit at $(KIT)" >&2; exit 1; }
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# xschem keeps per-user state under HOME, so it gets a private one
+build/netlist/%.spice: $(BLOCK)/schematic/%.sch | kit
+	@mkdir -p build/netlist build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) build/netlist/%.spice | kit
+	@mkdir -p build/layout
+	cd build/layout && NETLIST=../netlist/$*.spice CELL=$* \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
+	@test -s $@ || { echo "error: $@ was not written, see build/layout/$*.magic.log" >&2; exit 1; }
+
+test: netlist
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/rc_oscillator.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+test build-nokit "the build stops with a clear error for a kit it does not know" -body {
+    exec make -C $::root --no-print-directory PDK=nokit netlist
+} -returnCodes error -match glob -result {*error: PDK=nokit is not supported*}
