@@ -14,9 +14,12 @@ CELLS := comparator_h comparator_l
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all kit netlist layout test signoff clean
+.PHONY: all setup kit netlist layout test signoff clean
 
 all: netlist layout
+
+setup:
+	tools/setup
 
 kit:
 	@test "$(PDK)" = ihp-sg13g2 || { echo "error: PDK=$(PDK) is not supported, the blocks are drawn in ihp-sg13g2" >&2; exit 1; }
@@ -40,10 +43,10 @@ build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) 
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "error: $@ was not written, see build/layout/$*.magic.log" >&2; exit 1; }
 
-test: netlist
+test: setup netlist
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: setup all
 	signoff run signoff/rc_oscillator.toml
 
 clean:

@@ -1,0 +1,33 @@
+set here [file dirname [file normalize [info script]]]
+foreach library [lsort [glob -directory [file join $here lib] *.tcl]] {
+    source $library
+}
+
+set cell $env(CELL)
+set devices [layout::read_subckt $env(NETLIST) $cell]
+layout::open_cell $cell
+
+# rows, bottom up
+set rows {}
+lappend rows [layout::plain_row sink n VSS $devices {XM5 XM7 XM9}]
+lappend rows [layout::matched_row pair n VSS $devices XM1 XM2]
+lappend rows [layout::matched_row mirror p VDD $devices XM3 XM4]
+lappend rows [layout::plain_row output p VDD $devices {XM6 XM8}]
+set rows [layout::stack_rows [lmap row $rows {layout::plan_row $row}]]
+
+set spines [layout::draw_rows $rows]
+set rings [layout::ring_boxes $rows]
+
+# guard rings
+layout::tap_ring p [dict get $rings sink]
+layout::tap_ring p [dict get $rings pair]
+layout::tap_ring n [dict get $rings mirror]
+layout::tap_ring n [dict get $rings output]
+
+# labels
+layout::label_nets $rows $spines {INP INN OUT VBN} {n1 x y tail}
+layout::rail_label VSS [dict get $rings pair]
+layout::rail_label VDD [dict get $rings mirror]
+
+layout::write_gds $cell
+quit -noprompt

@@ -1,0 +1,47 @@
+namespace eval layout {}
+
+proc layout::open_cell {name} {
+    variable top $name
+    drc off
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc layout::draw_rows {rows} {
+    foreach row $rows {
+        place_row $row
+    }
+    set spines [plan_spines $rows]
+    foreach row $rows {
+        route_row $row $spines
+    }
+    draw_spines $rows $spines
+    return $spines
+}
+
+proc layout::label_nets {rows spines ports internal} {
+    foreach net [concat $ports $internal] {
+        set spot [label_spot $rows $spines $net]
+        if {$spot eq ""} {
+            puts stderr "no metal to label $net on"
+            continue
+        }
+        lassign $spot layer x y
+        net_label $net $layer $x $y [expr {$net in $ports}]
+    }
+}
+
+# Rail labels sit on the west side of a ring.
+proc layout::rail_label {net ring} {
+    lassign $ring x0 y0 x1 y1
+    port_label $net m1 $x0 [snap [expr {($y0 + $y1) / 2.0}]]
+}
+
+proc layout::write_gds {name} {
+    load $name
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts "$name: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
+    gds write $name
+}

@@ -1,0 +1,30 @@
+# nersize
+
+nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
+
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`). The oscillator around them and the nersize commands come next, and every open item is listed in `signoff/pending`.
+
+## Running it
+
+On a fresh machine of the project's kind, from the root of a clone:
+
+```
+make signoff    # set-up, netlists, layouts and the whole sign-off run
+make test       # set-up, netlists and the project's own tests
+```
+
+Each command installs the Debian packages it needs (`tools/setup`, as root) and builds what it uses into `build/`. The EDA tools (xschem, Magic, Netgen, ngspice, KLayout) and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) come with the machine image. The Makefile always uses `PDK=ihp-sg13g2`, whatever the shell sets, and refuses any other kit. No file in HOME is read.
+
+## Sign-off
+
+The project needs the `signoff` command (`signoff help`). It runs the kit's DRC deck, Magic extraction, Netgen LVS, the benches on the extracted netlists at every corner of the specification, and the project's planted faults. A design is signed off only when the last line of `signoff run signoff/rc_oscillator.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the design is not signed off yet. `.ci/run` runs the tests and the whole sign-off and prints the pending list.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `blocks/rc_oscillator/` | schematics (xschem), layout scripts (Magic Tcl), benches (ngspice) |
+| `nersize/` | the sizing tool |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `tests/` | tcltest cases, with inputs in `tests/cases/` and `tests/fixtures/` |
+| `docs/`, `doc/` | design notes and the review tables |
