@@ -14,13 +14,15 @@ puts [format "startup at 6 sigma: %.3f us, threshold error %.0f mV" \
     [expr {$startup + 6 * $sigma_startup}] [expr {6000 * $per_sigma * $volts_per_period}]]
 
 # frequency, 0.7 MHz bound, 0.75 % mismatch taken as a spread of the period
+set nominal 1.0
+set bound 0.7
 set mismatch 0.0075
-set period_stretch [expr {1.0 / 0.7 - 1.0}]
+set period_stretch [expr {$nominal / $bound - 1.0}]
 set beta_period [expr {$period_stretch / $mismatch}]
-set beta_samples [expr {(1.0 - 0.7) / (1.0 * $mismatch)}]
+set beta_samples [expr {($nominal - $bound) / ($nominal * $mismatch)}]
 puts [format "frequency: period +%.1f %%, %.1f sigma of period, sample formula %.1f, ratio %.3f" \
     [expr {100 * $period_stretch}] $beta_period $beta_samples [expr {$beta_period / $beta_samples}]]
-puts [format "frequency at 6 sigma: %.3f MHz" [expr {1.0 / (1.0 + 6 * $mismatch)}]]
+puts [format "frequency at 6 sigma: %.3f MHz" [expr {$nominal / (1.0 + 6 * $mismatch)}]]
 
 # Sampling interval of beta from 400 samples, family-wise 95 % over five bounds.
 # z = 2.576 is the two-sided normal quantile for 1 % per bound.

@@ -27,7 +27,7 @@ We checked this with a DC run of each cell held at its trip point at slow_cold, 
 | XM6 second stage | hv_pmos 2.5u/0.5u | hv_nmos 2.5u/0.5u |
 | XM7 second-stage source, 2 uA | hv_nmos 4u/4u | hv_pmos 8u/4u |
 | XM8, XM9 inverter | hv_pmos 1u/0.45u, hv_nmos 0.5u/0.45u | the same |
-| XM10, XM11 PMOS bias | | hv_nmos 2u/4u, hv_pmos 4u/4u at 1 uA |
+| XM10, XM11 PMOS bias | | hv_nmos 1u/4u, hv_pmos 2u/4u at 0.5 uA |
 
 The pair area sets the offset. With the kit's 7 mV um for hv_nmos and 4.5 mV um for hv_pmos, a 20 um2 device gives 1.6 mV (NMOS) or 1.0 mV (PMOS) of threshold sigma, and the long mirror loads add less than half as much again. The input devices run at about 1 uA each in weak inversion (gm/Id near 20 per volt), which keeps the offset from the loads small. The target is 4 mV per comparator, so that the two thresholds together leave the frequency sigma under 0.75 %.
 
