@@ -56,12 +56,12 @@ C {lab_pin.sym} 620 70 0 1 {name=l33 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 620 130 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l37 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 820 130 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l41 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 780 -100 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -130 0 1 {name=l43 sig_type=std_logic lab=VDD}

@@ -2,6 +2,7 @@ namespace eval layout {}
 
 proc layout::open_cell {name} {
     variable top $name
+    file delete -force $name.gds
     drc off
     cellname create $name
     load $name
@@ -32,7 +33,7 @@ proc layout::label_nets {rows spines ports internal} {
     }
 }
 
-# Rail labels sit on the west side of a ring.
+# rail label, west side of the ring
 proc layout::rail_label {net ring} {
     lassign $ring x0 y0 x1 y1
     port_label $net m1 $x0 [snap [expr {($y0 + $y1) / 2.0}]]

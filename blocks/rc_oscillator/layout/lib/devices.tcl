@@ -3,6 +3,8 @@ namespace eval layout {
     variable top ""
 }
 
+# Poly contact on top only: drain and source wires leave downwards and the
+# gate wire upwards, so no Metal1 has to squeeze past the gate contact.
 proc layout::finger_parameters {w l} {
     return [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0 gate_ring 0 conn_gates 0]
@@ -17,9 +19,7 @@ proc layout::layer_bbox {layers x0 y0 x1 y1} {
     return $bbox
 }
 
-# Shapes of one generated finger in its own coordinates: the active
-# extent (diffusion, gate and poly), the gate, the poly contact and the
-# drain (west) and source (east) contacts.
+# finger geometry, in the finger's own coordinates
 proc layout::finger_shapes {model w l} {
     variable shapes
     variable top
@@ -28,6 +28,9 @@ proc layout::finger_shapes {model w l} {
         return [dict get $shapes $key]
     }
 
+    if {![string match sg13_hv_* $model]} {
+        error "$model: only the thick-oxide sg13_hv devices are drawn here"
+    }
     if {[string match *pmos* $model]} {
         set gate hvpfet
         set contact hvpdc
@@ -57,8 +60,7 @@ proc layout::finger_shapes {model w l} {
     return $result
 }
 
-# Place a finger so that the lower left corner of its active extent lands
-# on (x, y); returns the offset from finger to cell coordinates.
+# lower left of the active extent at (x, y)
 proc layout::place_finger {name model w l x y} {
     set shape [finger_shapes $model $w $l]
     lassign [dict get $shape bbox] bx0 by0

@@ -1,12 +1,10 @@
 namespace eval layout {}
 
-# Closed tap ring on the centre lines of box: diffusion, a contact strip
-# and Metal1 on all four sides. An n ring also gets the NWell that holds
-# its devices.
-proc layout::tap_ring {kind ring} {
+# closed tap ring on the given centre lines
+proc layout::tap_ring {tap ring} {
     variable ring_diffusion
     lassign $ring x0 y0 x1 y1
-    if {$kind eq "n"} {
+    if {$tap eq "ntap"} {
         set diffusion hvnsd
         set contact hvnsc
     } else {
@@ -15,7 +13,8 @@ proc layout::tap_ring {kind ring} {
     }
     set half [expr {$ring_diffusion / 2.0}]
 
-    if {$kind eq "n"} {
+    # 0.62 um is the NWell enclosure that thick-oxide diffusion needs
+    if {$tap eq "ntap"} {
         set margin [expr {$half + 0.62}]
         paint_rect nwell [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
             [expr {$x1 + $margin}] [expr {$y1 + $margin}]

@@ -34,7 +34,7 @@ proc layout::dummy_slot {name like rail} {
         gate $rail drain $rail source $rail]
 }
 
-# Fingers of each device side by side, in the order given.
+# fingers side by side
 proc layout::plain_row {name kind rail devices names} {
     set slots {}
     foreach device_name $names {
@@ -47,8 +47,7 @@ proc layout::plain_row {name kind rail devices names} {
     return [dict create name $name kind $kind rail $rail slots $slots]
 }
 
-# Common-centroid row: fingers of a and b in A B B A order, repeated, with
-# one tied-off dummy at each end.
+# A B B A row with a dummy at each end
 proc layout::matched_row {name kind rail devices first second} {
     set a [dict get $devices $first]
     set b [dict get $devices $second]
@@ -79,8 +78,7 @@ proc layout::matched_row {name kind rail devices first second} {
     return [dict create name $name kind $kind rail $rail slots $slots]
 }
 
-# Finger positions with gate tops at y = 0, tracks above for the gate nets
-# and below for the drain and source nets, and the inner edges of the ring.
+# row plan, gate tops at y = 0
 proc layout::plan_row {row} {
     variable finger_gap
     variable track_pitch
@@ -137,9 +135,8 @@ proc layout::plan_row {row} {
     return $row
 }
 
-# Stack planned rows from the bottom up. Rows of one kind share a ring
-# side; between NMOS and PMOS rows there is room for the well edge.
-# Each row gets an x and y shift and a ring box (centre lines of the ring).
+# Rows of one kind share a ring side; NMOS and PMOS rows are kept a well
+# gap apart.
 proc layout::stack_rows {rows} {
     variable ring_diffusion
     variable well_gap
@@ -165,6 +162,13 @@ proc layout::stack_rows {rows} {
         set ring_top [snap [expr {[dict get $row inner_top] + $dy + $half_ring}]]
         dict set row dx $dx
         dict set row dy $dy
+        set tracks [dict create]
+        dict for {track_side nets} [dict get $row tracks] {
+            dict for {net y} $nets {
+                dict set tracks $track_side $net [snap [expr {$y + $dy}]]
+            }
+        }
+        dict set row tracks $tracks
         dict set row ring [list $ring_x0 $side $ring_x1 $ring_top]
         lappend stacked $row
         set side $ring_top
@@ -173,7 +177,7 @@ proc layout::stack_rows {rows} {
     return $stacked
 }
 
-# Absolute stub positions of every terminal, per row.
+# terminal positions in cell coordinates
 proc layout::row_terminals {row} {
     set terminals {}
     foreach slot [dict get $row slots] {
@@ -200,12 +204,10 @@ proc layout::place_row {row} {
     }
 }
 
-# Choose one Metal3 spine x for every net that has more than one track,
-# near the middle of its terminals, kept a pitch apart.
+# Metal3 spine for each net with more than one track
 proc layout::plan_spines {rows} {
     variable spine_pitch
     set count [dict create]
-    set sum [dict create]
     set taps [dict create]
     foreach row $rows {
         foreach side {lower upper} {
@@ -230,7 +232,7 @@ proc layout::plan_spines {rows} {
     }
     set wanted [lsort -real -index 1 $wanted]
 
-    # spread from the middle outwards
+    # push apart, then centre on the wanted span
     set spines [dict create]
     set last -1e9
     set placed {}
@@ -251,8 +253,8 @@ proc layout::plan_spines {rows} {
     return $spines
 }
 
-# Metal1 stubs from every terminal to its track (with via1) or, for the
-# rail, straight into the ring; Metal2 tracks over the stubs.
+# Rail stubs run straight into the ring; other stubs stop at their net's
+# Metal2 track.
 proc layout::route_row {row spines} {
     variable stub_width
     variable track_width
@@ -332,8 +334,7 @@ proc layout::draw_spines {rows spines} {
     }
 }
 
-# Where a net can carry a label: the middle of its spine, else its first
-# track, next to the spine or the first stub.
+# label spot: spine middle, else first track
 proc layout::label_spot {rows spines net} {
     if {[dict exists $spines $net]} {
         set ys [track_list $rows $net]
