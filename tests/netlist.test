@@ -45,7 +45,7 @@ proc exported {cell} {
     return $circuits
 }
 
-foreach {cell count} {comparator_h 9 comparator_l 11} {
+foreach {cell count} {comparator_h 11 comparator_l 11} {
     test export-$cell-ports "$cell exports its ports in order" -body {
         dict get [exported $cell] $cell ports
     } -result {INP INN OUT VBN VDD VSS}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M5 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M5 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -270 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 -300 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 120 -330 0 1 {name=l19 sig_type=std_logic lab=VDD}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l21 sig_type=std_logic lab=y}
 C {lab_pin.sym} 380 100 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M7 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M7 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l25 sig_type=std_logic lab=y}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 420 -130 0 1 {name=l27 sig_type=std_logic lab=VDD}
