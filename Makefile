@@ -1,6 +1,5 @@
 # nersize and its blocks
 
-PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
@@ -22,6 +21,7 @@ setup:
 	tools/setup
 
 kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set, it must name the folder of the process kits" >&2; exit 1; }
 	@test "$(PDK)" = ihp-sg13g2 || { echo "error: PDK=$(PDK) is not supported, the blocks are drawn in ihp-sg13g2" >&2; exit 1; }
 	@test -d "$(KIT)/libs.tech" || { echo "error: no kit at $(KIT)" >&2; exit 1; }
 

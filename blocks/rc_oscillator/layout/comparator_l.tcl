@@ -2,32 +2,22 @@ set here [file dirname [file normalize [info script]]]
 foreach library [lsort [glob -directory [file join $here lib] *.tcl]] {
     source $library
 }
-
-set cell $env(CELL)
-layout::open_cell $cell
-set devices [layout::read_subckt $env(NETLIST) $cell]
+set devices [layout::start $env(CELL) $env(NETLIST)]
 
 # rows, bottom up
-set rows {}
-lappend rows [layout::plain_row sink nmos VSS $devices {XM10 XM6 XM9}]
-lappend rows [layout::matched_row mirror nmos VSS $devices XM3 XM4]
-lappend rows [layout::matched_row pair pmos VDD $devices XM1 XM2]
-lappend rows [layout::plain_row source pmos VDD $devices {XM11 XM5 XM7 XM8}]
-set rows [layout::stack_rows [lmap row $rows {layout::plan_row $row}]]
+set rows [list \
+    [layout::plain_row sink nmos VSS $devices {XM10 XM6 XM9}] \
+    [layout::matched_row mirror nmos VSS $devices XM3 XM4] \
+    [layout::matched_row pair pmos VDD $devices XM1 XM2] \
+    [layout::plain_row source pmos VDD $devices {XM11 XM5 XM7 XM8}]]
 
-set spines [layout::draw_rows $rows]
-set rings [layout::ring_boxes $rows]
+# guard rings, one for each row
+set drawn [layout::draw_cell $rows {
+    sink ptap
+    mirror ptap
+    pair ntap
+    source ntap
+} {n1 x y tail pb}]
 
-# guard rings
-layout::tap_ring ptap [dict get $rings sink]
-layout::tap_ring ptap [dict get $rings mirror]
-layout::tap_ring ntap [dict get $rings pair]
-layout::tap_ring ntap [dict get $rings source]
-
-# labels
-layout::label_nets $rows $spines {INP INN OUT VBN} {n1 x y tail pb}
-layout::rail_label VSS [dict get $rings mirror]
-layout::rail_label VDD [dict get $rings pair]
-
-layout::write_gds $cell
+layout::write_gds $env(CELL)
 quit -noprompt

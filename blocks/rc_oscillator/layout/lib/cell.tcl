@@ -46,3 +46,30 @@ proc layout::write_gds {name} {
     puts "$name: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
     gds write $name
 }
+
+proc layout::start {cell netlist} {
+    open_cell $cell
+    return [read_subckt $netlist $cell]
+}
+
+# Places and routes the rows, draws one tap ring for each ring entry
+# (row name and tap kind) and labels the nets. Returns the stacked rows,
+# the Metal3 spines and the ring boxes.
+proc layout::draw_cell {rows ring_taps internal} {
+    set rows [stack_rows [lmap row $rows {plan_row $row}]]
+    set spines [draw_rows $rows]
+    set rings [ring_boxes $rows]
+
+    set rails {}
+    foreach {row tap} $ring_taps {
+        tap_ring $tap [dict get $rings $row]
+        set rail [expr {$tap eq "ptap" ? "VSS" : "VDD"}]
+        if {![dict exists $rails $rail]} {dict set rails $rail $row}
+    }
+
+    label_nets $rows $spines {INP INN OUT VBN} $internal
+    dict for {rail row} $rails {
+        rail_label $rail [dict get $rings $row]
+    }
+    return [dict create rows $rows spines $spines rings $rings]
+}
