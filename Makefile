@@ -37,7 +37,7 @@ build/netlist/%.spice: $(BLOCK)/schematic/%.sch | kit
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 
-build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) build/netlist/%.spice | kit
+build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) nersize/lib/netlist.tcl build/netlist/%.spice | kit
 	@mkdir -p build/layout
 	cd build/layout && NETLIST=../netlist/$*.spice CELL=$* \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
