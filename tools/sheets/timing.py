@@ -1,0 +1,59 @@
+# First placement of the timing sheet, written to the .sch named on the command line
+import sys
+from sheet import Sheet
+
+s = Sheet('Timing: R_T, C_T and the threshold divider', -120, -520)
+VDD, VSS = -440, 440
+X1, X2, X3 = 300, 560, 820      # divider columns
+G1, G2 = 440, 700               # tap wires between columns
+XC2, XC3, XC4 = 1060, 1140, 1220   # compensation capacitors
+XP = 1300                       # output ports
+
+s.port('ipin', -120, -380, 'DRV')
+s.port('opin', 120, 290, 'RAMP')
+s.port('opin', XP, -380, 'VH')
+s.port('opin', XP, -320, 'VL')
+s.port('iopin', -120, VDD, 'VDD', flip=1)
+s.port('iopin', -120, VSS, 'VSS', flip=1)
+
+rt = [s.rppd('R%d' % (k + 1), 0, -330 + 80 * k, '0.5u', '80u') for k in range(8)]
+col = []
+for k, x in enumerate((X1, X2, X3)):
+    col.append([s.rppd('R%d' % (9 + 6 * k + j), x, -270 + 80 * j, '0.5u', '240u') for j in range(6)])
+c1 = s.cmim('C1', 0, 350, '35.7u', '35.7u')
+c2 = s.cmim('C2', XC2, -410, '25u', '25u')
+c3 = s.cmim('C3', XC3, -350, '25u', '25u')
+c4 = s.cmim('C4', XC4, 0, '25u', '25u')
+
+def chain(rs, names, side='l'):
+    for a, b, n in zip(rs, rs[1:], names):
+        s.wire(a['M'], b['P'])
+        s.lab((a['M'][0], a['M'][1] + 10), n, side)
+
+# rails
+s.wire((-120, VDD), (X1, VDD), (XC2, VDD))
+s.wire((-120, VSS), (0, VSS), (X3, VSS), (XC4, VSS))
+
+# R_T from DRV to RAMP, C_T to VSS
+s.wire((-120, -380), (0, -380), rt[0]['P'])
+chain(rt, ['t%d' % k for k in range(1, 8)])
+s.wire(rt[-1]['M'], (0, 290), c1['c0'])
+s.wire((0, 290), (120, 290))
+s.wire(c1['c1'], (0, VSS))
+
+# divider, one column per segment
+s.wire((X1, VDD), col[0][0]['P'])
+chain(col[0], ['h%d' % k for k in range(1, 6)])
+chain(col[1], ['m%d' % k for k in range(1, 6)])
+chain(col[2], ['l%d' % k for k in range(1, 6)])
+s.wire(col[0][-1]['M'], (X1, 180), (G1, 180), (G1, -380), (X2, -380), col[1][0]['P'])
+s.wire((X2, -380), (XC2, -380), (XC3, -380), (XP, -380))
+s.wire(col[1][-1]['M'], (X2, 180), (G2, 180), (G2, -320), (X3, -320), col[2][0]['P'])
+s.wire((X3, -320), (XC3, -320), (XC4, -320), (XP, -320))
+s.wire(col[2][-1]['M'], (X3, VSS))
+
+# capacitors across the three segments, so the taps follow VDD at once
+s.wire((XC4, -320), c4['c0'])
+s.wire(c4['c1'], (XC4, VSS))
+
+s.write(sys.argv[1])
