@@ -9,8 +9,9 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 BLOCK := blocks/rc_oscillator
 CELLS := comparator_h comparator_l
+SHEETS := $(CELLS) bias timing logic rc_oscillator
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
 .PHONY: all setup kit netlist layout test signoff clean
@@ -36,6 +37,9 @@ build/netlist/%.spice: $(BLOCK)/schematic/%.sch | kit
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+# The block's netlist holds every sheet below it, so any sheet or symbol of the hierarchy remakes it.
+build/netlist/rc_oscillator.spice: $(wildcard $(BLOCK)/schematic/*.sch $(BLOCK)/schematic/*.sym)
 
 build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) nersize/lib/netlist.tcl build/netlist/%.spice | kit
 	@mkdir -p build/layout
