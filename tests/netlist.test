@@ -66,13 +66,66 @@ foreach {cell count} {comparator_h 11 comparator_l 11} {
     } -result {}
 }
 
+test netlist-ideal "primitive R, C, V and B cards are found, a kit device is not" -body {
+    ::nersize::netlist::ideal_elements [::nersize::netlist::read [case ideal_elements.spice]]
+} -result {{holder R1} {holder C1} {holder V1} {holder B1}}
+
+# exported oscillator sheets
+set kit_devices {cap_cmim rppd sg13_hv_nmos sg13_hv_pmos}
+
+foreach {cell ports models} {
+    bias {VBN VDD VSS} {cap_cmim rppd sg13_hv_nmos sg13_hv_pmos}
+    timing {DRV RAMP VH VL VDD VSS} {cap_cmim rppd}
+    logic {SET RST DRV OUT VDD VSS} {sg13_hv_nmos sg13_hv_pmos}
+    rc_oscillator {VDD VSS OUT} {bias comparator_h comparator_l logic timing}
+} {
+    test export-$cell-ports "$cell exports its ports in order" -body {
+        dict get [exported $cell] $cell ports
+    } -result $ports
+
+    test export-$cell-models "$cell instantiates only $models" -body {
+        lsort -unique [lmap i [::nersize::netlist::instances [exported $cell] $cell] {dict get $i model}]
+    } -result $models
+
+    test export-$cell-own-m "$cell carries no m= on an own subcircuit" -body {
+        ::nersize::netlist::own_multipliers [exported $cell]
+    } -result {}
+
+    test export-$cell-fingers "$cell keeps every finger within 0.3 to 10 um" -body {
+        ::nersize::netlist::finger_faults [exported $cell]
+    } -result {}
+
+    test export-$cell-ideal "$cell holds no ideal element" -body {
+        ::nersize::netlist::ideal_elements [exported $cell]
+    } -result {}
+}
+
+test export-hierarchy "the block's netlist holds every sheet of its hierarchy, built from kit devices" -body {
+    set circuits [exported rc_oscillator]
+    set leaves {}
+    foreach cell {bias timing logic comparator_h comparator_l} {
+        lappend leaves {*}[lmap i [::nersize::netlist::instances $circuits $cell] {dict get $i model}]
+    }
+    list [lsort [dict keys $circuits]] [lsort -unique $leaves]
+} -result [list {{} bias comparator_h comparator_l logic rc_oscillator timing} $kit_devices]
+
+test export-rppd-body "every rppd body is tied to VSS" -body {
+    set found {}
+    dict for {name circuit} [exported rc_oscillator] {
+        foreach i [dict get $circuit instances] {
+            if {[dict get $i model] eq "rppd" && [lindex [dict get $i nets] 2] ne "VSS"} {
+                lappend found [dict get $i name]
+            }
+        }
+    }
+    set found
+} -result {}
+
 test bench-own-m "benches put no m= on an own subcircuit" -body {
     set found {}
     foreach deck [glob [file join $::root blocks * benches *.sp]] {
         set text [exec cat $deck]
-        foreach cell {comparator_h comparator_l} {
-            append text \n[exec cat [file join $::root build netlist $cell.spice]]
-        }
+        append text \n[exec cat [file join $::root build netlist rc_oscillator.spice]]
         lappend found {*}[::nersize::netlist::own_multipliers [::nersize::netlist::parse $text]]
     }
     set found

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide nersize::netlist 0.1
 
 namespace eval ::nersize::netlist {
-    namespace export read parse instances own_multipliers
+    namespace export read parse instances own_multipliers ideal_elements
 }
 
 # Joins '+' continuations, drops comments and returns the logical lines with
@@ -48,7 +48,7 @@ proc ::nersize::netlist::split_params {words} {
 # Returns a dict: subckt name -> {ports {...} instances {{name nets model params line} ...}}.
 # Top-level instances go under the name "".
 proc ::nersize::netlist::parse {text} {
-    set circuits [dict create "" [dict create ports {} instances {}]]
+    set circuits [dict create "" [dict create ports {} instances {} primitives {}]]
     set current ""
     foreach entry [logical_lines $text] {
         lassign $entry number line
@@ -61,7 +61,7 @@ proc ::nersize::netlist::parse {text} {
                 if {$current eq ""} {error "line $number: .subckt without a name"}
                 if {[dict exists $circuits $current]} {error "line $number: .subckt $current defined twice"}
                 lassign [split_params [lrange $words 2 end]] ports defaults
-                dict set circuits $current [dict create ports $ports defaults $defaults instances {}]
+                dict set circuits $current [dict create ports $ports defaults $defaults instances {} primitives {}]
             }
             .ends {
                 if {$current eq ""} {error "line $number: .ends without .subckt"}
@@ -83,6 +83,10 @@ proc ::nersize::netlist::parse {text} {
                     nets [lrange $positional 0 end-1] model [lindex $positional end] \
                     params $params line $number]
                 dict with circuits $current {lappend instances $instance}
+            }
+            [a-z]* {
+                set element [list [lindex $words 0] $number]
+                dict with circuits $current {lappend primitives $element}
             }
             default {
             }
@@ -117,6 +121,17 @@ proc ::nersize::netlist::own_multipliers {circuits} {
                     && [dict exists $instance params m]} {
                 lappend found [list $name [dict get $instance name] $model]
             }
+        }
+    }
+    return $found
+}
+
+# Elements written as SPICE primitives (R, C, V, B, M ...) rather than kit or own subcircuits.
+proc ::nersize::netlist::ideal_elements {circuits} {
+    set found {}
+    dict for {name circuit} $circuits {
+        foreach element [dict get $circuit primitives] {
+            lappend found [list $name [lindex $element 0]]
         }
     }
     return $found
