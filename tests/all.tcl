@@ -8,6 +8,8 @@ set ::root [file dirname $tests]
 lappend auto_path [file join $::root nersize]
 configure -testdir $tests -singleproc 1 -verbose {start pass error}
 
+source [file join $tests decks.tcl]
+
 foreach file [lsort [glob -directory $tests *.test]] {
     source $file
 }
