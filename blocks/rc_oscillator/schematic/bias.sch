@@ -5,56 +5,56 @@ V {}
 S {}
 E {}
 T {Beta-multiplier bias with start-up} -560 -500 0 0 0.4 0.4 {}
-N -560 -400 -400 -400 {lab=VDD}
-N -400 -400 0 -400 {lab=VDD}
-N 0 -400 240 -400 {lab=VDD}
-N -560 400 -400 400 {lab=VSS}
-N -400 400 -200 400 {lab=VSS}
-N -200 400 0 400 {lab=VSS}
-N 0 400 240 400 {lab=VSS}
-N 240 400 360 400 {lab=VSS}
-N -400 -400 -400 -350 {lab=VDD}
-N 0 -400 0 -350 {lab=VDD}
-N 240 -400 240 -350 {lab=VDD}
-N -400 -290 -400 -250 {lab=p}
-N -400 -190 -400 -140 {lab=st}
-N -400 -140 -400 -90 {lab=st}
-N -400 -30 -400 400 {lab=VSS}
-N -400 -140 -240 -140 {lab=st}
-N -200 -220 -200 -170 {lab=x}
-N -200 -220 0 -220 {lab=x}
-N -200 -110 -200 400 {lab=VSS}
-N -480 -320 -440 -320 {lab=VBN}
-N -480 -320 -480 -220 {lab=VBN}
-N -480 -220 -480 -140 {lab=VBN}
-N -480 -140 -480 -60 {lab=VBN}
-N -480 -60 -440 -60 {lab=VBN}
-N -480 -220 -440 -220 {lab=VBN}
-N -520 -140 -480 -140 {lab=VBN}
-N 0 -290 0 -260 {lab=x}
-N 0 -260 0 -220 {lab=x}
-N 0 -220 0 -150 {lab=x}
-N 40 -320 80 -320 {lab=x}
-N 80 -320 200 -320 {lab=x}
-N 80 -320 80 -260 {lab=x}
-N 0 -260 80 -260 {lab=x}
-N 240 -290 240 -190 {lab=VBN}
-N 240 -190 240 -150 {lab=VBN}
-N 40 -120 160 -120 {lab=VBN}
-N 160 -120 200 -120 {lab=VBN}
-N 160 -190 160 -120 {lab=VBN}
-N 160 -190 240 -190 {lab=VBN}
-N 240 -90 240 400 {lab=VSS}
-N 0 -90 0 -60 {lab=s}
-N 0 0 0 20 {lab=r1}
-N 0 80 0 100 {lab=r2}
-N 0 160 0 180 {lab=r3}
-N 0 240 0 260 {lab=r4}
-N 0 320 0 400 {lab=VSS}
-N 240 -190 360 -190 {lab=VBN}
-N 360 -190 480 -190 {lab=VBN}
-N 360 -190 360 -130 {lab=VBN}
-N 360 -70 360 400 {lab=VSS}
+N -560 -400 -400 -400 {}
+N -400 -400 0 -400 {}
+N 0 -400 240 -400 {}
+N -560 400 -400 400 {}
+N -400 400 -200 400 {}
+N -200 400 0 400 {}
+N 0 400 240 400 {}
+N 240 400 360 400 {}
+N -400 -400 -400 -350 {}
+N 0 -400 0 -350 {}
+N 240 -400 240 -350 {}
+N -400 -290 -400 -250 {}
+N -400 -190 -400 -140 {}
+N -400 -140 -400 -90 {}
+N -400 -30 -400 400 {}
+N -400 -140 -240 -140 {}
+N -200 -220 -200 -170 {}
+N -200 -220 0 -220 {}
+N -200 -110 -200 400 {}
+N -480 -320 -440 -320 {}
+N -480 -320 -480 -220 {}
+N -480 -220 -480 -140 {}
+N -480 -140 -480 -60 {}
+N -480 -60 -440 -60 {}
+N -480 -220 -440 -220 {}
+N -520 -140 -480 -140 {}
+N 0 -290 0 -260 {}
+N 0 -260 0 -220 {}
+N 0 -220 0 -150 {}
+N 40 -320 80 -320 {}
+N 80 -320 200 -320 {}
+N 80 -320 80 -260 {}
+N 0 -260 80 -260 {}
+N 240 -290 240 -190 {}
+N 240 -190 240 -150 {}
+N 40 -120 160 -120 {}
+N 160 -120 200 -120 {}
+N 160 -190 160 -120 {}
+N 160 -190 240 -190 {}
+N 240 -90 240 400 {}
+N 0 -90 0 -60 {}
+N 0 0 0 20 {}
+N 0 80 0 100 {}
+N 0 160 0 180 {}
+N 0 240 0 260 {}
+N 0 320 0 400 {}
+N 240 -190 360 -190 {}
+N 360 -190 480 -190 {}
+N 360 -190 360 -130 {}
+N 360 -70 360 400 {}
 C {opin.sym} 480 -190 0 0 {name=p1 lab=VBN}
 C {iopin.sym} -560 -400 0 1 {name=p2 lab=VDD}
 C {iopin.sym} -560 400 0 1 {name=p3 lab=VSS}

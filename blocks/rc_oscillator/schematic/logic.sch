@@ -5,73 +5,73 @@ V {}
 S {}
 E {}
 T {Set-reset latch, R_T driver and output buffer} -80 -380 0 0 0.4 0.4 {}
-N -80 -300 300 -300 {lab=VDD}
-N 300 -300 500 -300 {lab=VDD}
-N 500 -300 820 -300 {lab=VDD}
-N 820 -300 980 -300 {lab=VDD}
-N 980 -300 1320 -300 {lab=VDD}
-N -80 120 120 120 {lab=VSS}
-N 120 120 300 120 {lab=VSS}
-N 300 120 500 120 {lab=VSS}
-N 500 120 680 120 {lab=VSS}
-N 680 120 820 120 {lab=VSS}
-N 820 120 980 120 {lab=VSS}
-N 980 120 1320 120 {lab=VSS}
-N -80 0 80 0 {lab=SET}
-N 120 -120 120 -30 {lab=qb}
-N 120 -120 300 -120 {lab=qb}
-N 120 30 120 120 {lab=VSS}
-N 300 -170 300 -120 {lab=qb}
-N 300 -120 300 -30 {lab=qb}
-N 300 -300 300 -230 {lab=VDD}
-N 300 30 300 120 {lab=VSS}
-N 500 -170 500 -80 {lab=q}
-N 500 -80 500 -30 {lab=q}
-N 500 -300 500 -230 {lab=VDD}
-N 500 30 500 120 {lab=VSS}
-N 340 -200 360 -200 {lab=q}
-N 360 -200 360 -80 {lab=q}
-N 360 -80 360 0 {lab=q}
-N 340 0 360 0 {lab=q}
-N 440 -200 460 -200 {lab=qb}
-N 440 -200 440 -120 {lab=qb}
-N 440 -120 440 0 {lab=qb}
-N 440 0 460 0 {lab=qb}
-N 300 -120 440 -120 {lab=qb}
-N 360 -80 500 -80 {lab=q}
-N 500 -80 680 -80 {lab=q}
-N 680 -80 680 -30 {lab=q}
-N 680 30 680 120 {lab=VSS}
-N 620 0 640 0 {lab=RST}
-N 680 -80 760 -80 {lab=q}
-N 760 -200 780 -200 {lab=q}
-N 760 -200 760 -80 {lab=q}
-N 760 -80 760 0 {lab=q}
-N 760 0 780 0 {lab=q}
-N 820 -170 820 -80 {lab=ob}
-N 820 -80 820 -30 {lab=ob}
-N 820 -300 820 -230 {lab=VDD}
-N 820 30 820 120 {lab=VSS}
-N 820 -80 920 -80 {lab=ob}
-N 920 -200 940 -200 {lab=ob}
-N 920 -200 920 -80 {lab=ob}
-N 920 -80 920 0 {lab=ob}
-N 920 0 940 0 {lab=ob}
-N 980 -170 980 -80 {lab=OUT}
-N 980 -80 980 -30 {lab=OUT}
-N 980 -300 980 -230 {lab=VDD}
-N 980 30 980 120 {lab=VSS}
-N 980 -80 1060 -80 {lab=OUT}
-N 1260 -200 1280 -200 {lab=qb}
-N 1260 -200 1260 -80 {lab=qb}
-N 1260 -80 1260 0 {lab=qb}
-N 1260 0 1280 0 {lab=qb}
-N 1200 -80 1260 -80 {lab=qb}
-N 1320 -170 1320 -80 {lab=DRV}
-N 1320 -80 1320 -30 {lab=DRV}
-N 1320 -300 1320 -230 {lab=VDD}
-N 1320 30 1320 120 {lab=VSS}
-N 1320 -80 1400 -80 {lab=DRV}
+N -80 -300 300 -300 {}
+N 300 -300 500 -300 {}
+N 500 -300 820 -300 {}
+N 820 -300 980 -300 {}
+N 980 -300 1320 -300 {}
+N -80 120 120 120 {}
+N 120 120 300 120 {}
+N 300 120 500 120 {}
+N 500 120 680 120 {}
+N 680 120 820 120 {}
+N 820 120 980 120 {}
+N 980 120 1320 120 {}
+N -80 0 80 0 {}
+N 120 -120 120 -30 {}
+N 120 -120 300 -120 {}
+N 120 30 120 120 {}
+N 300 -170 300 -120 {}
+N 300 -120 300 -30 {}
+N 300 -300 300 -230 {}
+N 300 30 300 120 {}
+N 500 -170 500 -80 {}
+N 500 -80 500 -30 {}
+N 500 -300 500 -230 {}
+N 500 30 500 120 {}
+N 340 -200 360 -200 {}
+N 360 -200 360 -80 {}
+N 360 -80 360 0 {}
+N 340 0 360 0 {}
+N 440 -200 460 -200 {}
+N 440 -200 440 -120 {}
+N 440 -120 440 0 {}
+N 440 0 460 0 {}
+N 300 -120 440 -120 {}
+N 360 -80 500 -80 {}
+N 500 -80 680 -80 {}
+N 680 -80 680 -30 {}
+N 680 30 680 120 {}
+N 620 0 640 0 {}
+N 680 -80 760 -80 {}
+N 760 -200 780 -200 {}
+N 760 -200 760 -80 {}
+N 760 -80 760 0 {}
+N 760 0 780 0 {}
+N 820 -170 820 -80 {}
+N 820 -80 820 -30 {}
+N 820 -300 820 -230 {}
+N 820 30 820 120 {}
+N 820 -80 920 -80 {}
+N 920 -200 940 -200 {}
+N 920 -200 920 -80 {}
+N 920 -80 920 0 {}
+N 920 0 940 0 {}
+N 980 -170 980 -80 {}
+N 980 -80 980 -30 {}
+N 980 -300 980 -230 {}
+N 980 30 980 120 {}
+N 980 -80 1060 -80 {}
+N 1260 -200 1280 -200 {}
+N 1260 -200 1260 -80 {}
+N 1260 -80 1260 0 {}
+N 1260 0 1280 0 {}
+N 1200 -80 1260 -80 {}
+N 1320 -170 1320 -80 {}
+N 1320 -80 1320 -30 {}
+N 1320 -300 1320 -230 {}
+N 1320 30 1320 120 {}
+N 1320 -80 1400 -80 {}
 C {ipin.sym} -80 0 0 0 {name=p1 lab=SET}
 C {ipin.sym} -80 60 0 0 {name=p2 lab=RST}
 C {opin.sym} 1400 -80 0 0 {name=p3 lab=DRV}

@@ -5,40 +5,40 @@ V {}
 S {}
 E {}
 T {RC relaxation oscillator, 3.3 V} -480 -480 0 0 0.4 0.4 {}
-N 100 -40 140 -40 {lab=vh}
-N 140 -240 140 -40 {lab=vh}
-N 140 -240 320 -240 {lab=vh}
-N 100 0 200 0 {lab=ramp}
-N 200 -200 200 0 {lab=ramp}
-N 200 -200 320 -200 {lab=ramp}
-N 200 0 200 160 {lab=ramp}
-N 200 160 320 160 {lab=ramp}
-N 100 40 140 40 {lab=vl}
-N 140 40 140 200 {lab=vl}
-N 140 200 320 200 {lab=vl}
-N 520 -200 560 -200 {lab=rst}
-N 560 -200 560 -20 {lab=rst}
-N 560 -20 580 -20 {lab=rst}
-N 520 200 560 200 {lab=set}
-N 560 20 560 200 {lab=set}
-N 560 20 580 20 {lab=set}
-N 780 -20 880 -20 {lab=OUT}
-N 780 20 820 20 {lab=drv}
-N 820 20 820 360 {lab=drv}
-N -160 360 820 360 {lab=drv}
-N -160 0 -160 360 {lab=drv}
-N -160 0 -100 0 {lab=drv}
-N -240 -240 -180 -240 {lab=vbn}
-N -320 -320 -320 -300 {lab=VDD}
-N 0 -120 0 -100 {lab=VDD}
-N 420 -300 420 -280 {lab=VDD}
-N 420 100 420 120 {lab=VDD}
-N 680 -100 680 -80 {lab=VDD}
-N -320 -180 -320 -160 {lab=VSS}
-N 0 100 0 120 {lab=VSS}
-N 420 -120 420 -100 {lab=VSS}
-N 420 280 420 300 {lab=VSS}
-N 680 80 680 100 {lab=VSS}
+N 100 -40 140 -40 {}
+N 140 -240 140 -40 {}
+N 140 -240 320 -240 {}
+N 100 0 200 0 {}
+N 200 -200 200 0 {}
+N 200 -200 320 -200 {}
+N 200 0 200 160 {}
+N 200 160 320 160 {}
+N 100 40 140 40 {}
+N 140 40 140 200 {}
+N 140 200 320 200 {}
+N 520 -200 560 -200 {}
+N 560 -200 560 -20 {}
+N 560 -20 580 -20 {}
+N 520 200 560 200 {}
+N 560 20 560 200 {}
+N 560 20 580 20 {}
+N 780 -20 880 -20 {}
+N 780 20 820 20 {}
+N 820 20 820 360 {}
+N -160 360 820 360 {}
+N -160 0 -160 360 {}
+N -160 0 -100 0 {}
+N -240 -240 -180 -240 {}
+N -320 -320 -320 -300 {}
+N 0 -120 0 -100 {}
+N 420 -300 420 -280 {}
+N 420 100 420 120 {}
+N 680 -100 680 -80 {}
+N -320 -180 -320 -160 {}
+N 0 100 0 120 {}
+N 420 -120 420 -100 {}
+N 420 280 420 300 {}
+N 680 80 680 100 {}
 C {iopin.sym} -480 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -480 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} 880 -20 0 0 {name=p3 lab=OUT}
