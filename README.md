@@ -2,7 +2,7 @@
 
 nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
 
-Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`). The oscillator around them and the nersize commands come next, and every open item is listed in `signoff/pending`.
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc bench rows on the schematic at every corner (see `docs/rc_oscillator.md`). The layout of the other cells, the sweep benches and the nersize commands come next, and every open item is listed in `signoff/pending`.
 
 ## Running it
 
@@ -23,7 +23,7 @@ The project needs the `signoff` command (`signoff help`). It runs the kit's DRC 
 
 | Folder | Contents |
 |---|---|
-| `blocks/rc_oscillator/` | schematics (xschem), layout scripts (Magic Tcl), benches (ngspice) |
+| `blocks/rc_oscillator/` | schematics and symbols (xschem), layout scripts (Magic Tcl), benches (ngspice) |
 | `nersize/` | the sizing tool |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest cases, with inputs in `tests/cases/` and `tests/fixtures/` |
