@@ -130,3 +130,8 @@ test bench-own-m "benches put no m= on an own subcircuit" -body {
     }
     set found
 } -result {}
+
+test netlist-control "a deck's control block holds no elements" -body {
+    set circuits [::nersize::netlist::parse "* deck\nR1 a 0 1k\n.control\nlet x = 1\nmeas tran t when v(a)=1 rise=1\n.endc\n.end\n"]
+    ::nersize::netlist::ideal_elements $circuits
+} -result {{{} R1}}

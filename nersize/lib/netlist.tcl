@@ -45,15 +45,22 @@ proc ::nersize::netlist::split_params {words} {
     return [list $positional $params]
 }
 
-# Returns a dict: subckt name -> {ports {...} instances {{name nets model params line} ...}}.
-# Top-level instances go under the name "".
+# Returns a dict: subckt name -> {ports {...} instances {{name nets model params line} ...}
+# primitives {{name line} ...}}. Top-level instances go under the name "", and a deck's
+# .control block is skipped.
 proc ::nersize::netlist::parse {text} {
     set circuits [dict create "" [dict create ports {} instances {} primitives {}]]
     set current ""
+    set control 0
     foreach entry [logical_lines $text] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
+        if {$head eq ".control"} {set control 1}
+        if {$control} {
+            if {$head eq ".endc"} {set control 0}
+            continue
+        }
         switch -glob -- $head {
             .subckt {
                 if {$current ne ""} {error "line $number: .subckt inside .subckt $current"}
