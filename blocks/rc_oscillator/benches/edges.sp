@@ -7,7 +7,8 @@ cload out 0 1p
 
 .control
 set num_threads=1
-tran 1n 11u 0 1n
+* held at 0.5 ns as in the osc bench
+tran 0.5n 11u 0 0.5n
 
 let stop = time[length(time) - 1]
 if stop < 10.999u

@@ -8,8 +8,9 @@ cload out 0 1p
 .control
 set num_threads=1
 
-* A 5 ns step let the latch settle in the wrong state after a reset edge, so the step is held at 1 ns.
-tran 1n 11u 0 1n
+* The step is held at 0.5 ns. With 5 ns an earlier latch settled in the wrong state after a reset
+* edge, and with 1 ns one run in 200 mismatch samples stopped on a NaN from a model evaluation.
+tran 0.5n 11u 0 0.5n
 
 let stop = time[length(time) - 1]
 if stop < 10.999u
