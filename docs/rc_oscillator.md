@@ -35,34 +35,34 @@ The edges bench (`blocks/rc_oscillator/benches/edges.sp`) checks both effects at
 
 ## Logic
 
-The latch is a pair of cross-coupled inverters with weak PMOS (0.5u/1u), and `set` and `rst` each drive a 2u/0.45u NMOS that pulls one side down. We first drew it from two NOR gates. Their series PMOS leave a floating node that the gate edges drove 3 V below VSS, and in trial 40-sample runs at tt (scratch netlists, not committed) between 3 and 18 runs stopped with "Timestep too small" under every integration method and tolerance we tried. The ratioed latch has no series stack. With it, 200 samples of an earlier timing cell ran without a failure, and the block as it stands lost one run in 200 (see Figures).
+The latch is a pair of cross-coupled inverters with weak PMOS (0.5u/1u), and `set` and `rst` each drive a 2u/0.45u NMOS that pulls one side down. We first drew it from two NOR gates. Their series PMOS leave a floating node that the gate edges drove 3 V below VSS, and in trial 40-sample runs at tt (scratch netlists, not committed) between 3 and 18 runs stopped with "Timestep too small" under every integration method and tolerance we tried. The ratioed latch has no series stack. With it, every one of 200 samples runs (see Figures).
 
 The latch starts in a defined state because C_T is empty at power-up. While `ramp` is below VL, `comparator_l` holds `set` high, so the latch comes up set and the driver charges C_T. The driver is one inverter (8u/3u, PMOS with two fingers) from `qb`, wide enough that its on-resistance is small against R_T, and the output buffer is two inverters from `q` sized for the 1 pF load.
 
 ## Figures
 
-The osc bench (`blocks/rc_oscillator/benches/osc.sp`) ramps VDD from 0 in 1 us, runs to 11 us with a 1 pF load on OUT and counts edges of OUT at VDD/2 from the end of the ramp. Frequency and duty are taken over the whole cycles from the third rising edge on, and the supply current is the mean over the same cycles. Start-up runs from the end of the ramp to the second rising edge, which ends the first full cycle. A run whose transient stops early, whose output does not toggle four times, or which leaves fewer than two whole cycles prints no figures and exits non-zero. The time step is held at 1 ns, because with a 5 ns step an earlier latch flipped back within one step after a reset edge.
+The osc bench (`blocks/rc_oscillator/benches/osc.sp`) ramps VDD from 0 in 1 us, runs to 11 us with a 1 pF load on OUT and counts edges of OUT at VDD/2 from the end of the ramp. Frequency and duty are taken over the whole cycles from the third rising edge on, and the supply current is the mean over the same cycles. Start-up runs from the end of the ramp to the second rising edge, which ends the first full cycle. A run whose transient stops early, whose output does not toggle four times, or which leaves fewer than two whole cycles prints no figures and exits non-zero. The time step is held at 0.5 ns (see below). With a 5 ns step an earlier latch flipped back within one step after a reset edge.
 
 The table gives the figures of `signoff run signoff/rc_oscillator.toml` on the schematic netlist at the commit that added it. The binding rows hold supply current, duty cycle and start-up at the five corners at 3.3 V and 27 degC, and frequency at all seven. slow_cold and fast_hot feed the extremes rows, which are stretch rows.
 
 | Figure | tt | ss | ff | sf | fs | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Frequency (MHz) | 0.989 | 0.825 | 1.207 | 0.989 | 0.989 | 0.831 | 1.187 |
-| Duty cycle (%) | 49.50 | 49.54 | 49.45 | 49.49 | 49.50 | 49.55 | 49.41 |
-| Supply current (uA) | 15.30 | 13.24 | 17.92 | 15.35 | 15.19 | 11.62 | 20.95 |
+| Frequency (MHz) | 0.989 | 0.825 | 1.207 | 0.989 | 0.989 | 0.831 | 1.186 |
+| Duty cycle (%) | 49.50 | 49.54 | 49.45 | 49.50 | 49.51 | 49.55 | 49.42 |
+| Supply current (uA) | 15.32 | 13.20 | 17.94 | 15.33 | 15.25 | 11.64 | 21.01 |
 | Start-up (us) | 1.79 | 2.24 | 1.39 | 1.79 | 1.79 | 2.26 | 1.89 |
 | Extra latch edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VH at decision (mV) | -1.0 | -1.0 | -1.1 | -1.0 | -1.1 | -0.8 | 0.3 |
+| VH at decision (mV) | -1.0 | -1.0 | -1.1 | -1.0 | -1.0 | -0.8 | 0.3 |
 | VL at decision (mV) | -2.1 | -1.8 | -2.5 | -2.2 | -2.1 | -1.5 | -2.4 |
 
-The 40 mismatch samples at tt give a sigma/mean of frequency of 0.409 %. We design to a 200-sample figure, because the sigma of 40 samples is itself uncertain by about 22 %. `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` finished 199 of its 200 runs, and those give 0.418 % (mean 0.9886 MHz). Sample 188 stopped at 8.33 us with "Timestep too small". With `set ngdebug` ngspice reports that the solution went to NaN, so a model evaluation failed rather than the circuit. It fails with the KLU solver as well, on a different sample. The 40 seeds of the sign-off run all finish.
+The 40 mismatch samples at tt give a sigma/mean of frequency of 0.412 %. We design to a 200-sample figure, because the sigma of 40 samples is itself uncertain by about 22 %. `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` gives 0.415 % (mean 0.9883 MHz), and all 200 runs finish. With a 1 ns step the same command stopped one run of 200 (sample 188, at 8.33 us) with "Timestep too small". With `set ngdebug` ngspice reported that the solution had gone to NaN, so a model evaluation failed rather than the circuit, and the KLU solver lost a different sample in the same way. This is why both benches hold the step at 0.5 ns.
 
 | Design target | Worst figure on the schematic | |
 |---|---|---|
 | Frequency 0.8 to 1.25 MHz at every corner | 0.825 MHz (ss) to 1.207 MHz (ff) | met |
-| Supply current at most 20 uA | 17.92 uA (ff) at the row's five corners, 20.95 uA at fast_hot | met at the row's corners, missed by 0.95 uA at fast_hot |
-| Duty cycle 47 to 53 % | 49.41 % (fast_hot) to 49.55 % (slow_cold) | met |
+| Supply current at most 20 uA | 17.94 uA (ff) at the row's five corners, 21.01 uA at fast_hot | met at the row's corners, missed by 1.01 uA at fast_hot |
+| Duty cycle 47 to 53 % | 49.42 % (fast_hot) to 49.55 % (slow_cold) | met |
 | Start-up at most 5 us | 2.26 us (slow_cold) | met |
-| sigma/mean of frequency at most 0.75 % | 0.409 % (40 samples), 0.418 % (199 of 200 samples) | met |
+| sigma/mean of frequency at most 0.75 % | 0.412 % (40 samples), 0.415 % (200 samples) | met |
 
-Two figures for the next step come from `signoff sim signoff/rc_oscillator.toml osc --schematic --samples 0` with `--at vdd=3.0,3.3,3.6` at each of the five process corners and with `--at temp=-40,27,125` at tt. Over the supply range the frequency moves by at most 0.89 % (sf), against the 2 % row. Over temperature it moves by 3.15 % at tt, against the 3.0 % stretch row, and R_T alone moves by about 3.0 % over that range with the kit's rppd coefficients (170 ppm/K and 0.4 ppm/K²).
+Two figures for the next step come from `signoff sim signoff/rc_oscillator.toml osc --schematic --samples 0` with `--at vdd=3.0,3.3,3.6` at each of the five process corners and with `--at temp=-40,27,125` at tt. Over the supply range the frequency moves by at most 0.88 % (sf), against the 2 % row. Over temperature it moves by 3.17 % at tt, against the 3.0 % stretch row, and R_T alone moves by about 3.0 % over that range with the kit's rppd coefficients (170 ppm/K and 0.4 ppm/K²).
