@@ -1,4 +1,4 @@
-package require nersize::netlist
+package require nersize
 
 set cases [file join $::root tests cases]
 proc case {name} {file join $::root tests cases $name}

@@ -1,0 +1,286 @@
+# nersize check: the sizing rules, fresh, at every corner of the limits file
+
+namespace eval ::nersize::check {}
+
+proc ::nersize::check::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Netlist text for a deck, without comments and without .end
+proc ::nersize::check::netlist_text {problem} {
+    set lines {}
+    foreach line [split [read_file [dict get $problem netlist]] \n] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq "" || [string index $word 0] eq "*" || $word eq ".end"} continue
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# The top subcircuit's body, placed at the top level so that its nets can be driven
+proc ::nersize::check::top_body {problem} {
+    set top [dict get $problem top]
+    set lines {}
+    set inside 0
+    foreach line [split [read_file [dict get $problem netlist]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [string equal -nocase [lindex $words 1] $top]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$head eq ".ends"} break
+        if {$head eq "" || [string index $head 0] eq "*"} continue
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# ngspice node names of a device's four terminals, with the top body flattened
+proc ::nersize::check::terminals {problem path} {
+    set circuits [dict get $problem circuits]
+    set names [split $path .]
+    set chain {}
+    set circuit [dict get $problem top]
+    foreach name $names {
+        set instance [::nersize::problem::instance $problem [join [concat $chain [list $name]] .]]
+        lappend chain $name
+        lappend instances $instance
+    }
+    set nodes {}
+    foreach net [lrange [dict get [lindex $instances end] nets] 0 3] {
+        set level [expr {[llength $instances] - 1}]
+        set net [string tolower $net]
+        while {1} {
+            if {$net eq "0"} break
+            if {$level == 0} break
+            set parent [lindex $instances [expr {$level - 1}]]
+            set model [::nersize::problem::find_circuit $circuits [dict get $parent model]]
+            set ports [lmap port [dict get $circuits $model ports] {string tolower $port}]
+            set position [lsearch -exact $ports $net]
+            if {$position < 0} {
+                set net "[join [lrange $names 0 [expr {$level - 1}]] .].$net"
+                break
+            }
+            set net [string tolower [lindex [dict get $parent nets] $position]]
+            incr level -1
+        }
+        lappend nodes $net
+    }
+    return $nodes
+}
+
+proc ::nersize::check::voltage {node} {
+    if {$node eq "0"} {return 0}
+    return "v($node)"
+}
+
+# One trip-point deck: the devices of every group judged at this comparator and
+# output state, at one corner. shifts is a dict of device -> delvto in V.
+proc ::nersize::check::deck {problem trip output corner devices shifts} {
+    set bench [dict get $problem benches trip]
+    set bench_text [read_file $bench]
+    set comparator [::nersize::problem::comparator $problem $trip]
+    set circuit [::nersize::problem::find_circuit [dict get $problem circuits] [dict get $comparator model]]
+    set ports [lmap port [dict get $problem circuits $circuit ports] {string tolower $port}]
+    set output_net [string tolower [lindex [dict get $comparator nets] [lsearch -exact $ports out]]]
+
+    set lines [list "* nersize check: $trip, output $output, corner [dict get $corner name]"]
+    lappend lines {*}[::nersize::kit::corner_lines $corner]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    if {[dict exists $corner params]} {
+        dict for {key value} [dict get $corner params] {lappend lines ".param $key=$value"}
+    }
+    lappend lines [netlist_text $problem] "" "* [dict get $problem top] at the top level" [top_body $problem] ""
+
+    lappend lines .control "set trip_output = $output_net" \
+        "set trip_drive = [expr {$output eq "high" ? 1 : 0}]"
+    dict for {device shift} $shifts {
+        set model [dict get [::nersize::problem::device $problem $device] model]
+        lappend lines "alter @n.$device.n$model\[delvto\] = $shift"
+    }
+    lappend lines .endc ""
+    lappend lines [join [lrange [split $bench_text \n] 1 end] \n]
+
+    # readout
+    lappend lines .control
+    set figures {trip_ramp trip_level}
+    set index 0
+    foreach device $devices {
+        incr index
+        set model [dict get [::nersize::problem::device $problem $device] model]
+        foreach terminal {d g s b} node [terminals $problem $device] {
+            lappend lines "let v${terminal}_$index = [voltage $node]"
+            lappend figures v${terminal}_$index
+        }
+        lappend lines "let vdss_$index = @n.$device.n$model\[vdss\]"
+        lappend lines "let vds_model_$index = @n.$device.n$model\[vds\]"
+        lappend figures vdss_$index vds_model_$index
+    }
+    foreach chunk [lrange $figures 2 end] {
+        lappend lines "print $chunk"
+    }
+    lappend lines .endc .end
+    return [list [join $lines \n]\n $figures]
+}
+
+# Plans, runs and judges. Options: -corners, -groups, -shifts, -job.
+proc ::nersize::check::run {problem args} {
+    set options [dict merge [dict create -corners {} -groups {} -shifts {} -job check] $args]
+    if {![dict exists $problem benches trip]} {
+        error "[dict get $problem file]: no trip bench, which the electrical rule needs"
+    }
+    set limits [dict get $problem limits]
+    set corners [::nersize::limits::corners $limits]
+    if {[llength [dict get $options -corners]]} {
+        set corners [lmap name [dict get $options -corners] {
+            if {![dict exists $limits corners $name]} {error "no corner $name in the limits file"}
+            dict get $limits corners $name
+        }]
+    }
+    set groups [dict get $problem saturates]
+    if {[llength [dict get $options -groups]]} {
+        set chosen {}
+        foreach name [dict get $options -groups] {
+            if {![dict exists $groups $name]} {error "no saturate group $name"}
+            dict set chosen $name [dict get $groups $name]
+        }
+        set groups $chosen
+    }
+
+    # one run for each comparator, output state and corner
+    set sets {}
+    dict for {name group} $groups {
+        set key [list [dict get $group trip] [dict get $group output]]
+        foreach device [dict get $group devices] {
+            if {![dict exists $sets $key] || $device ni [dict get $sets $key]} {
+                dict lappend sets $key $device
+            }
+        }
+    }
+    set runs {}
+    set plan {}
+    dict for {key devices} $sets {
+        lassign $key trip output
+        foreach corner $corners {
+            set name "$trip-$output-[dict get $corner name]"
+            lassign [deck $problem $trip $output $corner $devices [dict get $options -shifts]] text figures
+            lappend runs [dict create name $name deck $text figures $figures]
+            dict set plan $name [list $trip $output [dict get $corner name] $devices]
+        }
+    }
+    set results [::nersize::pool::run [dict get $options -job] $runs]
+
+    # margins by group, device and corner
+    set margins {}
+    set trips {}
+    dict for {name entry} $plan {
+        lassign $entry trip output corner devices
+        set figures [dict get $results $name]
+        dict set trips [list $trip $output] $corner \
+            [list [dict get $figures trip_ramp] [dict get $figures trip_level]]
+        set index 0
+        foreach device $devices {
+            incr index
+            set model [dict get [::nersize::problem::device $problem $device] model]
+            set drain [dict get $figures vd_$index]
+            set source [dict get $figures vs_$index]
+            set margin [::nersize::rules::margin $model $drain $source [dict get $figures vdss_$index]]
+            set vds [expr {$model eq "sg13_hv_pmos" ? $source - $drain : $drain - $source}]
+            # a wrong node shows as a V_DS that the model does not see
+            if {abs($vds - abs([dict get $figures vds_model_$index])) > 1e-3} {
+                error "$device at $corner: V_DS from the nodes is $vds V, the model's is [dict get $figures vds_model_$index] V"
+            }
+            dict set margins [list $trip $output $device] $corner [dict create margin $margin \
+                terminals [lmap terminal {d g s b} {dict get $figures v${terminal}_$index}] \
+                vdss [dict get $figures vdss_$index]]
+        }
+    }
+
+    set electrical {}
+    dict for {name group} $groups {
+        foreach device [dict get $group devices] {
+            set pairs {}
+            set points [dict get $margins [list [dict get $group trip] [dict get $group output] $device]]
+            foreach corner $corners {
+                set corner_name [dict get $corner name]
+                lappend pairs [list $corner_name [dict get $points $corner_name margin]]
+            }
+            set worst [::nersize::rules::worst $pairs]
+            lappend electrical [dict create device $device group $name trip [dict get $group trip] \
+                output [dict get $group output] margins $pairs points $points \
+                worst_corner [lindex $worst 0] least [lindex $worst 1] \
+                pass [::nersize::rules::saturated [lindex $worst 1]]]
+        }
+    }
+
+    return [dict create corners [lmap corner $corners {dict get $corner name}] \
+        electrical $electrical geometric [geometric $problem] trips $trips runs [llength $runs]]
+}
+
+# Matched groups with the sizes that differ, read from the netlist alone
+proc ::nersize::check::geometric {problem} {
+    set geometric {}
+    dict for {name devices} [dict get $problem matches] {
+        set sized [lmap device $devices {
+            list $device [dict get [::nersize::problem::device $problem $device] params]
+        }]
+        set differences [::nersize::rules::differences $sized]
+        lappend geometric [dict create group $name devices $devices \
+            messages [lmap difference $differences {::nersize::rules::difference_text $name $difference}]]
+    }
+    return $geometric
+}
+
+# Rows nersize:rules:ITEM of a pending list, as item -> reason
+proc ::nersize::check::pending {path} {
+    set rows {}
+    if {![file exists $path]} {return $rows}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^nersize:rules:(\S+)\s+(.*)$} $line -> item reason]} {
+            dict set rows $item [string trim $reason]
+        }
+    }
+    return $rows
+}
+
+# Splits the failures into those listed as pending and those not, and finds
+# listed items that pass.
+proc ::nersize::check::verdict {result pending} {
+    set failed {}
+    set listed {}
+    set stale {}
+    set items {}
+    foreach entry [dict get $result electrical] {
+        set item [dict get $entry device]
+        lappend items $item
+        if {[dict get $entry pass]} continue
+        set message [format "%s: saturation margin %.0f mV at %s, below %.0f mV" $item \
+            [expr {1000 * [dict get $entry least]}] [dict get $entry worst_corner] \
+            [expr {1000 * $::nersize::rules::least_margin}]]
+        if {[dict exists $pending $item]} {lappend listed $message} else {lappend failed $message}
+    }
+    foreach entry [dict get $result geometric] {
+        set item [dict get $entry group]
+        lappend items $item
+        foreach message [dict get $entry messages] {
+            if {[dict exists $pending $item]} {lappend listed $message} else {lappend failed $message}
+        }
+    }
+    dict for {item reason} $pending {
+        if {$item ni $items} continue
+        set fails 0
+        foreach entry [dict get $result electrical] {
+            if {[dict get $entry device] eq $item && ![dict get $entry pass]} {set fails 1}
+        }
+        foreach entry [dict get $result geometric] {
+            if {[dict get $entry group] eq $item && [llength [dict get $entry messages]]} {set fails 1}
+        }
+        if {!$fails} {lappend stale "nersize:rules:$item is listed in the pending list, but it passes"}
+    }
+    return [dict create failed $failed listed $listed stale $stale]
+}

@@ -1,0 +1,56 @@
+# Command line
+
+namespace eval ::nersize::main {
+    variable usage {usage: nersize check PROBLEM [-pending FILE]}
+}
+
+proc ::nersize::main::main {arguments} {
+    variable usage
+    set command [lindex $arguments 0]
+    if {$command ni {check}} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {check [lrange $arguments 1 end]} status]} {
+        if {$status eq "usage"} {
+            puts stderr $usage
+            return 2
+        }
+        puts stderr "nersize: error: $status"
+        return 1
+    }
+    return $status
+}
+
+proc ::nersize::main::check {arguments} {
+    if {[llength $arguments] ni {1 3}} {error usage}
+    set pending_file signoff/pending
+    if {[llength $arguments] == 3} {
+        if {[lindex $arguments 1] ne "-pending"} {error usage}
+        set pending_file [lindex $arguments 2]
+        if {![file readable $pending_file]} {error "pending list $pending_file cannot be read"}
+    }
+    set problem [::nersize::problem::read [lindex $arguments 0]]
+
+    # the geometric rule needs no run, so its failures show whatever the runs do
+    foreach entry [::nersize::check::geometric $problem] {
+        foreach message [dict get $entry messages] {puts "matched group: $message"}
+    }
+    set result [::nersize::check::run $problem]
+    set verdict [::nersize::check::verdict $result [::nersize::check::pending $pending_file]]
+    set folder [file join build nersize check]
+    ::nersize::report::check $folder $problem $result $verdict
+
+    foreach entry [dict get $result electrical] {
+        puts [format "%-16s least margin %5.0f mV at %s" [dict get $entry device] \
+            [expr {1000 * [dict get $entry least]}] [dict get $entry worst_corner]]
+    }
+    foreach message [dict get $verdict listed] {puts "rule fails, listed as pending: $message"}
+    foreach message [dict get $verdict failed] {puts "rule failed: $message"}
+    foreach message [dict get $verdict stale] {puts "stale pending row: $message"}
+    puts "report: [file join $folder report.md]"
+    if {[llength [dict get $verdict failed]] || [llength [dict get $verdict stale]]} {
+        return 1
+    }
+    return 0
+}

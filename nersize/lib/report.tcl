@@ -1,0 +1,99 @@
+# Markdown and CSV reports
+
+namespace eval ::nersize::report {}
+
+proc ::nersize::report::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::nersize::report::csv_line {fields} {
+    set quoted {}
+    foreach field $fields {
+        if {[regexp {[",\n]} $field]} {
+            set field "\"[string map {\" \"\"} $field]\""
+        }
+        lappend quoted $field
+    }
+    return [join $quoted ,]
+}
+
+proc ::nersize::report::millivolts {value} {
+    return [format %.0f [expr {1000 * $value}]]
+}
+
+proc ::nersize::report::check {folder problem result verdict} {
+    set corners [dict get $result corners]
+    set limits [dict get $problem limits]
+    set md {}
+    lappend md "# Sizing rules of [dict get $problem top], fresh" ""
+    lappend md "| Input | Used |" "|---|---|"
+    lappend md "| Problem | `[dict get $problem file]` |"
+    lappend md "| Netlist | `[dict get $problem netlist]` |"
+    lappend md "| Limits | `[dict get $problem limits_file]` |"
+    lappend md "| Trip bench | `[dict get $problem benches trip]` |"
+    lappend md "| Kit | [dict get $limits kit] |"
+    set described {}
+    foreach name $corners {
+        set corner [dict get $limits corners $name]
+        lappend described "$name ([dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] degC, res [dict get $corner res], cap [dict get $corner cap])"
+    }
+    lappend md "| Corners | [join $described {, }] |"
+    lappend md "| Runs | [dict get $result runs] |" ""
+    lappend md "The aged state is not judged yet, because the aging model is not built."
+    lappend md "Margins are V_DS minus PSP's vdss in mV (magnitudes for PMOS), at least\
+        [millivolts $::nersize::rules::least_margin] mV. A device is judged at the trip point\
+        of its comparator, where the comparator's output sits at mid-rail, or with that output\
+        driven high where its group says so." ""
+
+    lappend md "## Saturation margin" ""
+    lappend md "| Device | Group | Judged at | [join $corners { | }] | Worst corner | Least | Result |"
+    lappend md "|---|---|---|[string repeat ---:| [llength $corners]]---|---:|---|"
+    set csv [list [csv_line {rule item group judged_at corner value worst_corner least result}]]
+    foreach entry [dict get $result electrical] {
+        set at "[dict get $entry trip] [expr {[dict get $entry output] eq "high" ? "output high" : "trip"}]"
+        set result_text [expr {[dict get $entry pass] ? "pass" : "fail"}]
+        set cells {}
+        foreach pair [dict get $entry margins] {
+            lappend cells [millivolts [lindex $pair 1]]
+            lappend csv [csv_line [list saturation [dict get $entry device] [dict get $entry group] $at \
+                [lindex $pair 0] [format %.4f [lindex $pair 1]] [dict get $entry worst_corner] \
+                [format %.4f [dict get $entry least]] $result_text]]
+        }
+        lappend md "| [dict get $entry device] | [dict get $entry group] | $at | [join $cells { | }] |\
+            [dict get $entry worst_corner] | [millivolts [dict get $entry least]] | $result_text |"
+    }
+    lappend md ""
+
+    lappend md "## Trip points" "" "Ramp voltage in V at each comparator's trip point, with its output as a fraction of the supply." ""
+    lappend md "| Comparator | [join $corners { | }] |" "|---|[string repeat ---:| [llength $corners]]"
+    dict for {key points} [dict get $result trips] {
+        lassign $key trip output
+        if {$output ne "trip"} continue
+        lappend md "| $trip | [join [lmap name $corners {format "%.4f (%.2f)" {*}[dict get $points $name]}] { | }] |"
+    }
+    lappend md ""
+
+    lappend md "## Matched groups" "" "| Group | Devices | Result |" "|---|---|---|"
+    foreach entry [dict get $result geometric] {
+        set messages [dict get $entry messages]
+        set text [expr {[llength $messages] ? [join $messages {; }] : "equal W, L, ng and m"}]
+        lappend md "| [dict get $entry group] | [join [dict get $entry devices] {, }] | $text |"
+        lappend csv [csv_line [list match [dict get $entry group] [dict get $entry group] "" "" \
+            [join $messages {; }] "" "" [expr {[llength $messages] ? "fail" : "pass"}]]]
+    }
+    lappend md ""
+
+    lappend md "## Verdict" ""
+    if {![llength [dict get $verdict failed]] && ![llength [dict get $verdict stale]]} {
+        lappend md "Every rule passes, or fails only where signoff/pending lists the item."
+    }
+    foreach message [dict get $verdict failed] {lappend md "- fails: $message"}
+    foreach message [dict get $verdict listed] {lappend md "- fails, listed as pending: $message"}
+    foreach message [dict get $verdict stale] {lappend md "- $message"}
+
+    write_file [file join $folder report.md] "[join $md \n]\n"
+    write_file [file join $folder report.csv] "[join $csv \n]\n"
+}
