@@ -9,6 +9,7 @@ lappend auto_path [file join $::root nersize]
 configure -testdir $tests -singleproc 1 -verbose {start pass error}
 
 source [file join $tests decks.tcl]
+source [file join $tests lone.tcl]
 
 foreach file [lsort [glob -directory $tests *.test]] {
     source $file

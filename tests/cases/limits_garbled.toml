@@ -1,0 +1,4 @@
+kit = "ihp-sg13g2"
+
+[[corner]
+name = "tt"

@@ -1,0 +1,6 @@
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "frequency"
+figure = "osc.freq_mhz"
+max = 1.4

@@ -1,0 +1,4 @@
+# a group before the netlist
+
+match pair {xcmp.xm1 xcmp.xm2}
+netlist tests/cases/problem_cell.spice

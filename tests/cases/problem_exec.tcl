@@ -1,0 +1,7 @@
+# a shell command
+netlist tests/cases/problem_cell.spice
+match pair {
+    xcmp.xm1
+    xcmp.xm2
+}
+exec ls

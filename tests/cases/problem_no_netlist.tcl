@@ -1,0 +1,3 @@
+# a netlist that is not there
+
+netlist tests/cases/problem_no_such.spice

@@ -1,0 +1,3 @@
+# a bench from another kit
+
+bench trip tests/cases/problem_nokit.sp

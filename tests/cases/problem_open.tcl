@@ -1,0 +1,5 @@
+# a brace left open
+netlist tests/cases/problem_cell.spice
+match pair {
+    xcmp.xm1
+    xcmp.xm2

@@ -1,0 +1,7 @@
+# output
+netlist tests/cases/problem_cell.spice
+match pair {
+    xcmp.xm1
+    xcmp.xm2
+}
+puts hi
