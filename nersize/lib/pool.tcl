@@ -25,12 +25,13 @@ proc ::nersize::pool::jobs {} {
 # Model digests
 #
 # tcllib hashes in pure Tcl here, about 2 s for one OSDI file, so each file is
-# digested once and its digest is kept on disk by path, size and time.
+# digested once and its digest is kept on disk by path, size and time, in one
+# store that every cache folder shares.
 
-proc ::nersize::pool::load_digests {cache} {
+proc ::nersize::pool::load_digests {path} {
     variable digests
     variable digest_file
-    set path [file join $cache digests]
+    set path [file normalize $path]
     if {$path eq $digest_file} return
     set digest_file $path
     set digests {}
@@ -45,10 +46,10 @@ proc ::nersize::pool::load_digests {cache} {
     close $channel
 }
 
-proc ::nersize::pool::digest {cache file} {
+proc ::nersize::pool::digest {store file} {
     variable digests
     variable digest_file
-    load_digests $cache
+    load_digests $store
     set file [file normalize $file]
     if {![file readable $file]} {error "model file $file cannot be read"}
     set size [file size $file]
@@ -59,6 +60,7 @@ proc ::nersize::pool::digest {cache file} {
     }
     set digest [::sha2::sha256 -hex -filename $file]
     dict set digests $file [list $size $time $digest]
+    file mkdir [file dirname $digest_file]
     set channel [open $digest_file a]
     puts $channel [list $file $size $time $digest]
     close $channel
@@ -103,10 +105,10 @@ proc ::nersize::pool::model_files {text} {
     return $found
 }
 
-proc ::nersize::pool::key {cache text} {
+proc ::nersize::pool::key {store text} {
     set parts [list $text]
     foreach file [concat [::nersize::kit::osdi_files] [model_files $text]] {
-        lappend parts "$file [digest $cache $file]"
+        lappend parts "$file [digest $store $file]"
     }
     return [::sha2::sha256 -hex [encoding convertto utf-8 [join $parts \n]]]
 }
@@ -221,10 +223,21 @@ proc ::nersize::pool::dispatch {state} {
 # Runs a list of {name deck figures} dicts under build/nersize/JOB and returns
 # name -> figures. Any failed run is an error that names its deck.
 proc ::nersize::pool::run {job runs args} {
-    set options [dict merge [dict create -jobs [jobs] -build build/nersize \
-        -cache [file join build nersize cache]] $args]
-    set jobs [dict get $options -jobs]
+    set options [dict merge [dict create -build build/nersize \
+        -cache [file join build nersize cache] -digests [file join build nersize digests]] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-jobs -build -cache -digests}} {error "unknown option $key"}
+    }
+    if {[dict exists $options -jobs]} {
+        set jobs [dict get $options -jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "-jobs must be a whole number of at least 1, not '$jobs'"
+        }
+    } else {
+        set jobs [jobs]
+    }
     set cache [dict get $options -cache]
+    set store [dict get $options -digests]
     file mkdir $cache
 
     set names {}
@@ -248,7 +261,7 @@ proc ::nersize::pool::run {job runs args} {
     foreach run $runs {
         set name [dict get $run name]
         set text [dict get $run deck]
-        set output [file join $cache [key $cache $text].out]
+        set output [file join $cache [key $store $text].out]
         dict set pool cached $name $output
         if {[file exists $output]} {
             set channel [open $output]
