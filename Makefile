@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool signoff clean
 
 all: netlist layout
 
@@ -47,8 +47,17 @@ build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) 
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "error: $@ was not written, see build/layout/$*.magic.log" >&2; exit 1; }
 
+# Sizing rules of the block, fresh, at every corner of the limits file
+rules: setup netlist
+	tclsh nersize/nersize check $(BLOCK)/problem.tcl
+
 test: setup netlist
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory rules
+
+# Pool speedup and cached rerun on 16 short decks; a benchmark, not a test
+bench-pool: setup
+	tclsh tools/bench_pool.tcl
 
 signoff: setup all
 	signoff run signoff/rc_oscillator.toml
