@@ -96,6 +96,10 @@ test problem-nokit-bench "a bench on another kit's models is refused" -body {
     read_problem tests/cases/problem_nokit.tcl
 } -returnCodes error -match glob -result {*problem_nokit.tcl:3: *problem_nokit.sp names the kit nokit, *}
 
+test problem-nokit-path "a problem file that names another kit's folder is refused before anything is read" -body {
+    read_problem tests/cases/problem_nokit_path.tcl
+} -returnCodes error -match glob -result {*problem_nokit_path.tcl names the kit nokit, and nersize serves ihp-sg13g2 only}
+
 test limits-nokit "a limits file for another kit is refused" -body {
     ::nersize::limits::read [case limits_nokit.toml]
 } -returnCodes error -match glob -result {*limits_nokit.toml names the kit nokit, *}

@@ -18,6 +18,7 @@ proc ::nersize::problem::read_text {path what} {
 proc ::nersize::problem::read {path} {
     variable commands
     set text [read_text $path "problem file"]
+    ::nersize::kit::refuse_foreign $path $text
     set problem [dict create file $path netlist "" circuits {} top "" limits_file "" \
         limits {} benches {} matches {} saturates {} designs {} aging ""]
 
