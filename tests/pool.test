@@ -162,3 +162,7 @@ foreach {value} {0 abc} {
         array set ::env $saved
     } -returnCodes error -result "NERSIZE_JOBS must be a whole number of at least 1, not '$value'"
 }
+
+test pool-option "an unknown option of the pool is an error" -body {
+    ::nersize::pool::run unknown-option {} -workers 2
+} -returnCodes error -result {unknown option -workers}

@@ -96,6 +96,10 @@ test problem-nokit-bench "a bench on another kit's models is refused" -body {
     read_problem tests/cases/problem_nokit.tcl
 } -returnCodes error -match glob -result {*problem_nokit.tcl:3: *problem_nokit.sp names the kit nokit, *}
 
+test limits-no-row-corner "a row with an empty list of corners is an error" -body {
+    ::nersize::limits::read [case limits_no_row_corner.toml]
+} -returnCodes error -match glob -result {*limits_no_row_corner.toml: row frequency names no corner}
+
 test problem-nokit-path "a problem file that names another kit's folder is refused before anything is read" -body {
     read_problem tests/cases/problem_nokit_path.tcl
 } -returnCodes error -match glob -result {*problem_nokit_path.tcl names the kit nokit, and nersize serves ihp-sg13g2 only}

@@ -44,30 +44,24 @@ proc ::nersize::check::top_body {problem} {
 proc ::nersize::check::terminals {problem path} {
     set circuits [dict get $problem circuits]
     set names [split $path .]
-    set chain {}
-    set circuit [dict get $problem top]
-    foreach name $names {
-        set instance [::nersize::problem::instance $problem [join [concat $chain [list $name]] .]]
-        lappend chain $name
-        lappend instances $instance
+    set instances {}
+    for {set depth 1} {$depth <= [llength $names]} {incr depth} {
+        lappend instances [::nersize::problem::instance $problem [join [lrange $names 0 $depth-1] .]]
     }
     set nodes {}
     foreach net [lrange [dict get [lindex $instances end] nets] 0 3] {
-        set level [expr {[llength $instances] - 1}]
         set net [string tolower $net]
-        while {1} {
-            if {$net eq "0"} break
-            if {$level == 0} break
-            set parent [lindex $instances [expr {$level - 1}]]
+        # up through the ports until the net is internal to a cell or reaches the top
+        for {set level [expr {[llength $instances] - 1}]} {$level > 0 && $net ne "0"} {incr level -1} {
+            set parent [lindex $instances $level-1]
             set model [::nersize::problem::find_circuit $circuits [dict get $parent model]]
             set ports [lmap port [dict get $circuits $model ports] {string tolower $port}]
             set position [lsearch -exact $ports $net]
             if {$position < 0} {
-                set net "[join [lrange $names 0 [expr {$level - 1}]] .].$net"
+                set net "[join [lrange $names 0 $level-1] .].$net"
                 break
             }
             set net [string tolower [lindex [dict get $parent nets] $position]]
-            incr level -1
         }
         lappend nodes $net
     }

@@ -52,7 +52,7 @@ Every run has a deck of its own in a worker folder `build/nersize/JOB/wN/`, and 
 
 A run's output is cached in `build/nersize/cache/` under a key made from the full deck text and the digests of every file the deck reads through `.lib` and `.include` (followed into the kit's files, all sections included) plus the OSDI files. The netlist is written into the deck, so any change to the block changes the key. tcllib's sha256 is pure Tcl here and takes about 1.8 s for one 0.8 MB OSDI file, so each model file is digested once, and the digest is kept in `build/nersize/digests` by path, size and time.
 
-`make bench-pool` runs 16 decks of about 1.4 s each (a DC map of one hv NMOS) with one worker, with the default number of workers, and again from the cache. The digests are made before the clock starts. Three runs on this 8-core machine during this step gave:
+`make bench-pool` runs 16 decks of about 1.4 s each (a DC map of one hv NMOS) with one worker, with the default number of workers, and again from the cache. The digests are made before the clock starts. Three runs of `tclsh tools/bench_pool.tcl`, the command behind the target, on the code of commit bb31e71 on this 8-core machine gave:
 
 | Run | One worker | 8 workers | Cached | Speedup | Speedup / cores | Cached / first |
 |---|---|---|---|---|---|---|
