@@ -100,6 +100,10 @@ test limits-no-row-corner "a row with an empty list of corners is an error" -bod
     ::nersize::limits::read [case limits_no_row_corner.toml]
 } -returnCodes error -match glob -result {*limits_no_row_corner.toml: row frequency names no corner}
 
+test problem-backslash "a command continued by a backslash is one command, and the next error has its own line" -body {
+    read_problem tests/cases/problem_backslash.tcl
+} -returnCodes error -result {tests/cases/problem_backslash.tcl:6: group pair is given twice}
+
 test problem-nokit-path "a problem file that names another kit's folder is refused before anything is read" -body {
     read_problem tests/cases/problem_nokit_path.tcl
 } -returnCodes error -match glob -result {*problem_nokit_path.tcl names the kit nokit, and nersize serves ihp-sg13g2 only}

@@ -2,17 +2,10 @@
 
 namespace eval ::nersize::check {}
 
-proc ::nersize::check::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Netlist text for a deck, without comments and without .end
 proc ::nersize::check::netlist_text {problem} {
     set lines {}
-    foreach line [split [read_file [dict get $problem netlist]] \n] {
+    foreach line [split [::nersize::problem::read_text [dict get $problem netlist] netlist] \n] {
         set word [string tolower [lindex [split [string trim $line]] 0]]
         if {$word eq "" || [string index $word 0] eq "*" || $word eq ".end"} continue
         lappend lines $line
@@ -25,7 +18,7 @@ proc ::nersize::check::top_body {problem} {
     set top [dict get $problem top]
     set lines {}
     set inside 0
-    foreach line [split [read_file [dict get $problem netlist]] \n] {
+    foreach line [split [::nersize::problem::read_text [dict get $problem netlist] netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt" && [string equal -nocase [lindex $words 1] $top]} {
@@ -77,7 +70,7 @@ proc ::nersize::check::voltage {node} {
 # output state, at one corner. shifts is a dict of device -> delvto in V.
 proc ::nersize::check::deck {problem trip output corner devices shifts} {
     set bench [dict get $problem benches trip]
-    set bench_text [read_file $bench]
+    set bench_text [::nersize::problem::read_text $bench bench]
     set comparator [::nersize::problem::comparator $problem $trip]
     set circuit [::nersize::problem::find_circuit [dict get $problem circuits] [dict get $comparator model]]
     set ports [lmap port [dict get $problem circuits $circuit ports] {string tolower $port}]
@@ -234,7 +227,7 @@ proc ::nersize::check::geometric {problem} {
 proc ::nersize::check::pending {path} {
     set rows {}
     if {![file exists $path]} {return $rows}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [::nersize::problem::read_text $path "pending list"] \n] {
         if {[regexp {^nersize:rules:(\S+)\s+(.*)$} $line -> item reason]} {
             dict set rows $item [string trim $reason]
         }

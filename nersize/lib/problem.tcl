@@ -44,7 +44,8 @@ proc ::nersize::problem::read {path} {
         if {$script eq ""} {set start $line}
         append script $physical \n
         incr line
-        if {![info complete $script]} continue
+        # a backslash at the end of a line joins the next one
+        if {![info complete $script] || [regexp {(?:^|[^\\])(?:\\\\)*\\\n$} $script]} continue
         if {[catch {$interp invokehidden eval $script} message]} {
             set status [list $start $message]
             break
