@@ -64,6 +64,10 @@ test check-lone-mirror "a PMOS mirror margin agrees with a lone device within 5 
     lone_compare xcmp_h.xm4
 } -result {1 1}
 
+test check-option "an unknown option of the check is an error" -body {
+    ::nersize::check::run $check_problem -corner tt
+} -returnCodes error -result {unknown option -corner}
+
 # command line
 
 proc nersize_cli {args} {

@@ -108,8 +108,8 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
         lappend lines "let vds_model_$index = @n.$device.n$model\[vds\]"
         lappend figures vdss_$index vds_model_$index
     }
-    foreach chunk [lrange $figures 2 end] {
-        lappend lines "print $chunk"
+    foreach figure [lrange $figures 2 end] {
+        lappend lines "print $figure"
     }
     lappend lines .endc .end
     return [list [join $lines \n]\n $figures]
@@ -118,6 +118,9 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
 # Plans, runs and judges. Options: -corners, -groups, -shifts, -job.
 proc ::nersize::check::run {problem args} {
     set options [dict merge [dict create -corners {} -groups {} -shifts {} -job check] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-corners -groups -shifts -job}} {error "unknown option $key"}
+    }
     if {![dict exists $problem benches trip]} {
         error "[dict get $problem file]: no trip bench, which the electrical rule needs"
     }
