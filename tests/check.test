@@ -37,6 +37,7 @@ test check-offset-steps "margins of comparator_h move smoothly for delvto of -5,
 
 # One margin against a lone device at the same terminal voltages
 set lone_result [::nersize::check::run $check_problem -corners tt -groups {cmp_h_input cmp_l_input cmp_h_sources} -job test-lone]
+dict set lone_result geometric [::nersize::check::geometric $check_problem]
 
 proc lone_compare {device} {
     foreach entry [dict get $::lone_result electrical] {

@@ -115,7 +115,7 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
     return [list [join $lines \n]\n $figures]
 }
 
-# Plans, runs and judges. Options: -corners, -groups, -shifts, -job.
+# Plans, runs and judges the saturation margins. Options: -corners, -groups, -shifts, -job.
 proc ::nersize::check::run {problem args} {
     set options [dict merge [dict create -corners {} -groups {} -shifts {} -job check] $args]
     foreach key [dict keys $options] {
@@ -180,7 +180,7 @@ proc ::nersize::check::run {problem args} {
             set drain [dict get $figures vd_$index]
             set source [dict get $figures vs_$index]
             set margin [::nersize::rules::margin $model $drain $source [dict get $figures vdss_$index]]
-            set vds [expr {$model eq "sg13_hv_pmos" ? $source - $drain : $drain - $source}]
+            set vds [::nersize::rules::drain_source $model $drain $source]
             # a wrong node shows as a V_DS that the model does not see
             if {abs($vds - abs([dict get $figures vds_model_$index])) > 1e-3} {
                 error "$device at $corner: V_DS from the nodes is $vds V, the model's is [dict get $figures vds_model_$index] V"
@@ -209,7 +209,7 @@ proc ::nersize::check::run {problem args} {
     }
 
     return [dict create corners [lmap corner $corners {dict get $corner name}] \
-        electrical $electrical geometric [geometric $problem] trips $trips runs [llength $runs]]
+        electrical $electrical trips $trips runs [llength $runs]]
 }
 
 # Matched groups with the sizes that differ, read from the netlist alone

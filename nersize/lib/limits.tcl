@@ -20,9 +20,8 @@ with open(sys.argv[1], "rb") as source:
 
 proc ::nersize::limits::check {path data} {
     if {![dict exists $data kit]} {error "limits file $path names no kit"}
-    ::nersize::kit::refuse_foreign $path "[dict get $data kit]/libs.tech"
     if {[dict get $data kit] ne $::nersize::kit::name} {
-        error "limits file $path is for the kit [dict get $data kit], and nersize serves $::nersize::kit::name only"
+        error "$path names the kit [dict get $data kit], and nersize serves $::nersize::kit::name only"
     }
     if {![dict exists $data corner] || ![llength [dict get $data corner]]} {
         error "limits file $path has no corner"

@@ -33,10 +33,12 @@ proc ::nersize::main::check {arguments} {
     set problem [::nersize::problem::read [lindex $arguments 0]]
 
     # the geometric rule needs no run, so its failures show whatever the runs do
-    foreach entry [::nersize::check::geometric $problem] {
+    set geometric [::nersize::check::geometric $problem]
+    foreach entry $geometric {
         foreach message [dict get $entry messages] {puts "matched group: $message"}
     }
     set result [::nersize::check::run $problem]
+    dict set result geometric $geometric
     set verdict [::nersize::check::verdict $result [::nersize::check::pending $pending_file]]
     set folder [file join build nersize check]
     ::nersize::report::check $folder $problem $result $verdict

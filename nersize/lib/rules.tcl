@@ -4,14 +4,18 @@ namespace eval ::nersize::rules {
     variable least_margin 0.1
 }
 
-# Saturation margin |V_DS| - |vdss| from node voltages and PSP's vdss
-proc ::nersize::rules::margin {model drain source vdss} {
+# V_DS in the sense that a transistor of this kind conducts, from its node voltages
+proc ::nersize::rules::drain_source {model drain source} {
     switch -- $model {
-        sg13_hv_nmos {set vds [expr {$drain - $source}]}
-        sg13_hv_pmos {set vds [expr {$source - $drain}]}
+        sg13_hv_nmos {return [expr {$drain - $source}]}
+        sg13_hv_pmos {return [expr {$source - $drain}]}
         default {error "no saturation rule for a $model"}
     }
-    return [expr {$vds - abs($vdss)}]
+}
+
+# Saturation margin |V_DS| - |vdss| from node voltages and PSP's vdss
+proc ::nersize::rules::margin {model drain source vdss} {
+    return [expr {[drain_source $model $drain $source] - abs($vdss)}]
 }
 
 proc ::nersize::rules::saturated {margin} {
