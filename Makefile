@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings period halved offset-parts signoff clean
 
 all: netlist layout
 
@@ -58,6 +58,41 @@ test: setup netlist
 # Pool speedup and cached rerun on 16 short decks; a benchmark, not a test
 bench-pool: setup
 	tclsh tools/bench_pool.tcl
+
+# The osc bench at the crossings of the ranges on the schematic; a study, not part of CI
+SLOW_CROSSINGS := ss_wcs_cold_3v6,ss_wcs_hot_3v0,ss_wcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6
+FAST_CROSSINGS := ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6,ff_bcs_cold_3v0,ff_bcs_cold_3v6,ff_bcs_hot_3v0
+
+crossings: setup netlist
+	signoff sim $(BLOCK)/study/study.toml osc --schematic --samples 0 \
+	  --corner $(SLOW_CROSSINGS),$(FAST_CROSSINGS) --out build/crossings
+	cat build/crossings/spec/values.csv
+
+# Loop delays, ramp turning points and ramp duty at tt, for the hand check of the period
+period: setup netlist
+	signoff sim $(BLOCK)/study/study.toml period --corner tt --schematic --samples 0 --out build/period
+
+# Each matched group's part of the comparators' offsets at tt, on the schematic.
+# ngspice reads its .spiceinit from HOME when the working folder has none.
+offset-parts: setup netlist
+	mkdir -p build/offset
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/offset/
+	HOME=$(CURDIR)/build/offset PDK=$(PDK) ngspice -b $(BLOCK)/study/offset_parts.sp >build/offset/offset_parts.log 2>&1
+	grep -E '^(comparator_[hl]|device|group|rss|xm[0-9]|pair|mirror|tail|stage|source|bias) ' build/offset/offset_parts.log
+
+# The halved-input copy at tt on the schematic; a study, not part of CI.
+# The copy's block netlist must hold M2 of comparator_h at 5u beside M1 at 10u before it is simulated.
+halved: setup
+	rm -rf build/halved
+	mkdir -p build/halved
+	git ls-files -z | xargs -0 cp --parents -t build/halved
+	patch -s -d build/halved -p1 <tests/faults/halved_input_rule.patch
+	$(MAKE) --no-print-directory -C build/halved netlist
+	awk '/^\.subckt comparator_h /,/^\.ends/' build/halved/build/netlist/rc_oscillator.spice | \
+	  grep -E '^XM[12] ' | tee build/halved/pair.txt
+	grep -q '^XM1 .* w=10u l=2u ng=2 ' build/halved/pair.txt
+	grep -q '^XM2 .* w=5u l=2u ng=2 ' build/halved/pair.txt
+	cd build/halved && signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 0
 
 signoff: setup all
 	signoff run signoff/rc_oscillator.toml

@@ -1,6 +1,6 @@
-# Runs one of the block's benches on stand-in cells in a folder of its own, with an empty HOME.
+# Runs one of the block's benches (or studies) on stand-in cells in a folder of its own, with an empty HOME.
 
-proc run_bench {bench cells} {
+proc run_bench {bench cells {kind benches}} {
     set folder [file join $::root build tests $bench [file rootname [file tail $cells]]]
     file delete -force $folder
     file mkdir $folder
@@ -10,7 +10,7 @@ proc run_bench {bench cells} {
     puts $deck ".lib cornerMOShv.lib mos_tt"
     puts $deck ".param vdd=3.3"
     puts $deck ".include [file normalize $cells]"
-    set source [open [file join $::root blocks rc_oscillator benches $bench.sp]]
+    set source [open [file join $::root blocks rc_oscillator $kind $bench.sp]]
     gets $source
     puts $deck [read $source]
     close $source
