@@ -2,7 +2,7 @@
 
 nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
 
-Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc bench rows on the schematic at every corner (see `docs/rc_oscillator.md`). nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells, the sweep benches and the other nersize commands come next, and every open item is listed in `signoff/pending`.
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). Its temperature drift misses the stretch row by 0.17 %. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
 
 ## Running it
 
@@ -13,7 +13,15 @@ make signoff    # set-up, netlists, layouts and the whole sign-off run
 make test       # set-up, netlists and the project's own tests
 ```
 
-`make test` ends with `make rules`, the sizing rules of the block (`nersize check`). `make bench-pool` times nersize's run pool and is not part of the tests.
+`make test` ends with `make rules`, the sizing rules of the block (`nersize check`). A few targets are studies, run by hand and not part of the tests or CI:
+
+| Target | Runs |
+|---|---|
+| `make bench-pool` | the speedup of nersize's run pool |
+| `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges |
+| `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
+| `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
+| `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
 
 Each command installs the Debian packages it needs (`tools/setup`, as root) and builds what it uses into `build/`. The EDA tools (xschem, Magic, Netgen, ngspice, KLayout) and the IHP SG13G2 kit under `PDK_ROOT`, which the machine sets, come with the machine image. The Makefile always uses `PDK=ihp-sg13g2`, whatever the shell sets, and refuses any other kit. No file in HOME is read.
 
@@ -25,7 +33,7 @@ The project needs the `signoff` command (`signoff help`). It runs the kit's DRC 
 
 | Folder | Contents |
 |---|---|
-| `blocks/rc_oscillator/` | schematics and symbols (xschem), layout scripts (Magic Tcl), benches (ngspice) |
+| `blocks/rc_oscillator/` | schematics and symbols (xschem), layout scripts (Magic Tcl), benches (ngspice), studies in `study/` |
 | `nersize/` | the sizing tool |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest cases, with inputs in `tests/cases/` and `tests/fixtures/` |
