@@ -69,7 +69,7 @@ The supply bench (`blocks/rc_oscillator/benches/supply.sp`) runs the osc bench's
 
 The worst supply change is 0.876 % at ff, against the 1.5 % design target and the 2 % row. The frequency rises with the supply because the loop delays shrink. The period bench below gives 67.5 ns of delay at 3.0 V and 62.4 ns at 3.6 V at tt, while the ramp's time constant moves by only 0.1 %.
 
-Over temperature at tt the frequency is 0.9999 MHz at -40 degC, 0.9892 MHz at 27 degC and 0.9685 MHz at 125 degC, a drift of 3.17 % against the 3.0 % stretch row, which stays listed in signoff/pending. Nearly all of it is the ramp's time constant. The period bench gives 642.5, 649.0 and 662.8 ns at the three temperatures, 3.1 % apart, and rppd's coefficients (170 ppm/K and 0.4 ppm/K2) alone move R_T by -0.96 % at -40 degC and +2.05 % at 125 degC. The loop delays grow by only 1.6 ns over the range. A small part of R_T in rhigh (-2300 ppm/K) would cancel the linear term, but it brings a third device kind into the timing cell and 5 % mismatch per unit, so we have not tried it.
+Over temperature at tt the frequency is 0.9999 MHz at -40 degC, 0.9892 MHz at 27 degC and 0.9685 MHz at 125 degC, a drift of 3.17 % against the 3.0 % stretch row. The miss is printed in the reason of the cells:rc_oscillator row of signoff/pending, because signoff keeps no pending row for a stretch row. Nearly all of it is the ramp's time constant. The period bench gives 642.5, 649.0 and 662.8 ns at the three temperatures, 3.1 % apart, and rppd's coefficients (170 ppm/K and 0.4 ppm/K2) alone move R_T by -0.96 % at -40 degC and +2.05 % at 125 degC. The loop delays grow by only 1.6 ns over the range. A small part of R_T in rhigh (-2300 ppm/K) would cancel the linear term, but it brings a third device kind into the timing cell and 5 % mismatch per unit, so we have not tried it.
 
 ## Mismatch
 
