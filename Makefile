@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings period halved offset-parts signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc halved offset-parts signoff clean
 
 all: netlist layout
 
@@ -79,6 +79,10 @@ offset-parts: setup netlist
 	cp $(KIT)/libs.tech/ngspice/.spiceinit build/offset/
 	HOME=$(CURDIR)/build/offset PDK=$(PDK) ngspice -b $(BLOCK)/study/offset_parts.sp >build/offset/offset_parts.log 2>&1
 	grep -E '^(comparator_[hl]|device|group|rss|xm[0-9]|pair|mirror|tail|stage|source|bias) ' build/offset/offset_parts.log
+
+# R_T, the divider and its taps at DC at tt
+timing-dc: setup netlist
+	signoff sim $(BLOCK)/study/study.toml timing_dc --corner tt --schematic --samples 0 --out build/timing_dc
 
 # The halved-input copy at tt on the schematic; a study, not part of CI.
 # The copy's block netlist must hold M2 of comparator_h at 5u beside M1 at 10u before it is simulated.

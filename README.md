@@ -20,6 +20,7 @@ make test       # set-up, netlists and the project's own tests
 | `make bench-pool` | the speedup of nersize's run pool |
 | `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges |
 | `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
+| `make timing-dc` | R_T, the divider and its tap ratios at DC at tt |
 | `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
 | `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
 

@@ -92,7 +92,7 @@ Each half-period is the time the ramp takes between its turning points plus the 
     T_high = RC ln((VDD - floor)/(VDD - VH)) + t_h
     T_low  = RC ln(peak/VL) + t_l
 
-R_T is eight units of 80 um by 0.5 um. The kit's rppd model widens each by 12 nm and adds 70 Ohm at each end, so a unit is 260 Ohm/sq x 80/0.512 + 140 Ohm = 40.77 kOhm and R_T is 326.1 kOhm. A DC run of the timing cell at tt (a scratch deck, not committed) gave 326.12 kOhm. C_T is 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF. RC is then 625.3 ns.
+R_T is eight units of 80 um by 0.5 um. The kit's rppd model widens each by 12 nm and adds 70 Ohm at each end, so a unit is 260 Ohm/sq x 80/0.512 + 140 Ohm = 40.77 kOhm and R_T is 326.1 kOhm. The timing cell's DC study (`blocks/rc_oscillator/study/timing_dc.sp`, `make timing-dc`) gave 326.12 kOhm at tt, a divider of 2196.3 kOhm against 18 x 122.0 kOhm by the same sum, and tap ratios of 0.66667 and 0.33333. C_T is 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF. RC is then 625.3 ns.
 
 The period bench (`blocks/rc_oscillator/study/period.sp`, `make period`) measures the loop delays and the ramp's turning points in one steady cycle at tt. It gives t_h = 27.1 ns and t_l = 37.7 ns, of which the comparators take 25.8 and 37.7 ns to their own outputs at VDD/2. The latch has flipped by then, because the slow comparator edge turns the set or reset device on well below VDD/2.
 
