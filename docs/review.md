@@ -14,7 +14,7 @@ The first review of the plan, "nersize and its first block", raised eleven findi
 | DR-8 | One worst-case distance run did not fit a working session | `make wcd`: `nersize wcd` on rc_oscillator reports the runs it used against the budget of 1,500 | Not built yet (`nersize:wcd`) |
 | DR-9 | A sizing step, and so the area study, took days | `make size`: `nersize size` reports its runs per step against the budget of 300 | Not built yet (`nersize:sizing`) |
 | DR-10 | The first steps of the order of work were far over three hours | The plan's order of work, and this step holding the two comparators alone | Shown. The order of work is split into three-hour steps, and the tree holds only the comparators with their bench, signoff rows and layout scripts |
-| DR-11 | There was no locked list of open items, and duty may not catch the halved-input fault | The first signoff run of the halved-input fault, with the measured duty in the reason of its `rc_oscillator:faults` row | Locked list in place (`signoff/pending` is narrowed from the locked list of open items). The fault is not built yet (`faults:halved_comparator_input`) |
+| DR-11 | There was no locked list of open items, and duty may not catch the halved-input fault | The first signoff run of the halved-input fault, with the measured duty in the reason of its `rc_oscillator:faults` row | Locked list in place (`signoff/pending` is narrowed from the locked list of open items). On the schematic at tt, `make halved` gives 50.12 % duty against 49.50 % for the block, so the duty row will not catch the fault. The fault entry comes with the layout (`faults:halved_comparator_input`) |
 
 ## Later reviews
 
@@ -27,6 +27,6 @@ The second review added DR-12 to DR-14 and the third DR-15 to DR-19. DR-15 (for 
 | DR-14 | The repeated worst-case step converged to a wrong distance on a curved figure | `tests/wcd.test`: the quadratic closed form (3.00, then 2.44, exact 2.42) beside a linear one | Not built yet (`nersize:wcd`). The rule is in docs/nersize.md |
 | DR-15 | A fault on a comparator sheet ran on a stale block netlist | `tests/build.test`: a comparator sheet or symbol newer than the block's netlist makes `make` rebuild `rc_oscillator.spice` | Shown for the netlist. The block's GDS does not exist yet, so its dependence on every cell's GDS comes with the block layout |
 | DR-16 | A one-point check of the margin against a DC sweep would fail a correct tool | `tests/check.test` (check-lone-*): a lone device at nersize's terminal voltages gives the same margin within 5 mV, and its output-conductance knee lies within 25 % of vdss | Shown. For two input devices and a mirror device at tt the margins agreed to 0.1 mV, and the knees lay at 0.89 to 0.94 of vdss |
-| DR-17 | Two work items were several times the three-hour budget | The order of work in the plan, and this step holding the block's hierarchy with the osc bench only | Shown. The sweep benches, the 200-sample study and the crossings are a step of their own |
+| DR-17 | Two work items were several times the three-hour budget | The order of work in the plan, and this step holding the block's hierarchy with the osc bench only | Shown. The sweep benches, the 200-sample spread and the crossings came as a step of their own |
 | DR-18 | The two halved-input fault entries collided | The faults check of `signoff run`, with the entries `halved_input_rule` and `halved_comparator_input` | `halved_input_rule` is entered, with `command = "make rules"` and the matched-pair message in `says`. The duty entry comes with the layout (`faults:halved_comparator_input`) |
 | DR-19 | Hashing model files into every cache key throttled the pool | `make bench-pool`: speedup and cached ratio | Shown for the cache. Digests are kept in one store by path, size and time, and cached reruns took 0.031 to 0.038 of the first. Three runs gave speedups of 0.74, 0.83 and 0.89 times the core count, so the first missed the goal of 0.8 (docs/nersize.md) |
