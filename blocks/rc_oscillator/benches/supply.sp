@@ -42,27 +42,11 @@ foreach vs 3.0 3.3 3.6
   set freq_$vs = "$&freq_mhz"
 end
 
-let f_3v0 = $freq_3.0
-let f_3v3 = $freq_3.3
-let f_3v6 = $freq_3.6
-let highest = f_3v0
-let lowest = f_3v0
-if f_3v3 > highest
-  let highest = f_3v3
-end
-if f_3v6 > highest
-  let highest = f_3v6
-end
-if f_3v3 < lowest
-  let lowest = f_3v3
-end
-if f_3v6 < lowest
-  let lowest = f_3v6
-end
-let freq_3v0_mhz = f_3v0
-let freq_3v3_mhz = f_3v3
-let freq_3v6_mhz = f_3v6
-let freq_change_pct = 100*(highest - lowest)/f_3v3
+compose frequencies values $freq_3.0 $freq_3.3 $freq_3.6
+let freq_3v0_mhz = frequencies[0]
+let freq_3v3_mhz = frequencies[1]
+let freq_3v6_mhz = frequencies[2]
+let freq_change_pct = 100*(vecmax(frequencies) - vecmin(frequencies))/frequencies[1]
 print freq_3v0_mhz
 print freq_3v3_mhz
 print freq_3v6_mhz

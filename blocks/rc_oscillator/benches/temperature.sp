@@ -40,27 +40,11 @@ foreach tc -40 27 125
   set freq_$tc = "$&freq_mhz"
 end
 
-let f_cold = $freq_-40
-let f_room = $freq_27
-let f_hot = $freq_125
-let highest = f_cold
-let lowest = f_cold
-if f_room > highest
-  let highest = f_room
-end
-if f_hot > highest
-  let highest = f_hot
-end
-if f_room < lowest
-  let lowest = f_room
-end
-if f_hot < lowest
-  let lowest = f_hot
-end
-let freq_cold_mhz = f_cold
-let freq_room_mhz = f_room
-let freq_hot_mhz = f_hot
-let drift_pct = 100*(highest - lowest)/f_room
+compose frequencies values $freq_-40 $freq_27 $freq_125
+let freq_cold_mhz = frequencies[0]
+let freq_room_mhz = frequencies[1]
+let freq_hot_mhz = frequencies[2]
+let drift_pct = 100*(vecmax(frequencies) - vecmin(frequencies))/frequencies[1]
 print freq_cold_mhz
 print freq_room_mhz
 print freq_hot_mhz
