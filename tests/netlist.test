@@ -71,11 +71,11 @@ test netlist-ideal "primitive R, C, V and B cards are found, a kit device is not
 } -result {{holder R1} {holder C1} {holder V1} {holder B1}}
 
 # exported oscillator sheets
-set kit_devices {cap_cmim rppd sg13_hv_nmos sg13_hv_pmos}
+set kit_devices {cap_cmim rhigh rppd sg13_hv_nmos sg13_hv_pmos}
 
 foreach {cell ports models} {
     bias {VBN VDD VSS} {cap_cmim rppd sg13_hv_nmos sg13_hv_pmos}
-    timing {DRV RAMP VH VL VDD VSS} {cap_cmim rppd}
+    timing {DRV RAMP VH VL VDD VSS} {cap_cmim rhigh rppd}
     logic {SET RST DRV OUT VDD VSS} {sg13_hv_nmos sg13_hv_pmos}
     rc_oscillator {VDD VSS OUT} {bias comparator_h comparator_l logic timing}
 } {
@@ -109,11 +109,11 @@ test export-hierarchy "the block's netlist holds every sheet of its hierarchy, b
     list [lsort [dict keys $circuits]] [lsort -unique $leaves]
 } -result [list {{} bias comparator_h comparator_l logic rc_oscillator timing} $kit_devices]
 
-test export-rppd-body "every rppd body is tied to VSS" -body {
+test export-resistor-body "every rppd and rhigh body is tied to VSS" -body {
     set found {}
     dict for {name circuit} [exported rc_oscillator] {
         foreach i [dict get $circuit instances] {
-            if {[dict get $i model] eq "rppd" && [lindex [dict get $i nets] 2] ne "VSS"} {
+            if {[dict get $i model] in {rppd rhigh} && [lindex [dict get $i nets] 2] ne "VSS"} {
                 lappend found [dict get $i name]
             }
         }

@@ -4,11 +4,13 @@ PINS = {
     'sg13g2_pr/sg13_hv_nmos.sym': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     'sg13g2_pr/sg13_hv_pmos.sym': {'S': (20, -30), 'G': (-20, 0), 'D': (20, 30), 'B': (20, 0)},
     'sg13g2_pr/rppd.sym': {'P': (0, -30), 'M': (0, 30)},
+    'sg13g2_pr/rhigh.sym': {'P': (0, -30), 'M': (0, 30)},
     'sg13g2_pr/cap_cmim.sym': {'c0': (0, -30), 'c1': (0, 30)},
 }
 NMOS = 'sg13g2_pr/sg13_hv_nmos.sym'
 PMOS = 'sg13g2_pr/sg13_hv_pmos.sym'
 RPPD = 'sg13g2_pr/rppd.sym'
+RHIGH = 'sg13g2_pr/rhigh.sym'
 CMIM = 'sg13g2_pr/cap_cmim.sym'
 
 
@@ -68,6 +70,9 @@ class Sheet:
 
     def rppd(self, name, x, y, w, l, rot=0):
         return self.dev(RPPD, x, y, 'name=%s w=%s l=%s model=rppd body=VSS spiceprefix=X b=0 m=1' % (name, w, l), rot=rot)
+
+    def rhigh(self, name, x, y, w, l, rot=0):
+        return self.dev(RHIGH, x, y, 'name=%s w=%s l=%s model=rhigh body=VSS spiceprefix=X b=0 m=1' % (name, w, l), rot=rot)
 
     def cmim(self, name, x, y, w, l):
         return self.dev(CMIM, x, y, 'name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X' % (name, w, l))

@@ -16,7 +16,10 @@ s.port('opin', XP, -320, 'VL')
 s.port('iopin', -120, VDD, 'VDD', flip=1)
 s.port('iopin', -120, VSS, 'VSS', flip=1)
 
-rt = [s.rppd('R%d' % (k + 1), 0, -330 + 80 * k, '0.5u', '80u') for k in range(8)]
+# R_T: eight rppd units and one rhigh unit against rppd's temperature coefficient
+RT_RPPD, RT_RHIGH = '72u', '8.5u'
+rt = [s.rppd('R%d' % (k + 1), 0, -330 + 70 * k, '0.5u', RT_RPPD) for k in range(8)]
+rt.append(s.rhigh('R27', 0, 230, '0.5u', RT_RHIGH))
 col = []
 for k, x in enumerate((X1, X2, X3)):
     col.append([s.rppd('R%d' % (9 + 6 * k + j), x, -270 + 80 * j, '0.5u', '240u') for j in range(6)])
@@ -36,7 +39,7 @@ s.wire((-120, VSS), (0, VSS), (X3, VSS), (XC4, VSS))
 
 # R_T from DRV to RAMP, C_T to VSS
 s.wire((-120, -380), (0, -380), rt[0]['P'])
-chain(rt, ['t%d' % k for k in range(1, 8)])
+chain(rt, ['t%d' % k for k in range(1, 9)])
 s.wire(rt[-1]['M'], (0, 290), c1['c0'])
 s.wire((0, 290), (120, 290))
 s.wire(c1['c1'], (0, VSS))

@@ -12,13 +12,14 @@ N 0 440 820 440 {}
 N 820 440 1220 440 {}
 N -120 -380 0 -380 {}
 N 0 -380 0 -360 {}
-N 0 -300 0 -280 {}
-N 0 -220 0 -200 {}
-N 0 -140 0 -120 {}
-N 0 -60 0 -40 {}
-N 0 20 0 40 {}
-N 0 100 0 120 {}
-N 0 180 0 200 {}
+N 0 -300 0 -290 {}
+N 0 -230 0 -220 {}
+N 0 -160 0 -150 {}
+N 0 -90 0 -80 {}
+N 0 -20 0 -10 {}
+N 0 50 0 60 {}
+N 0 120 0 130 {}
+N 0 190 0 200 {}
 N 0 260 0 290 {}
 N 0 290 0 320 {}
 N 0 290 120 290 {}
@@ -64,14 +65,15 @@ C {opin.sym} 1300 -380 0 0 {name=p3 lab=VH}
 C {opin.sym} 1300 -320 0 0 {name=p4 lab=VL}
 C {iopin.sym} -120 -440 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -120 440 0 1 {name=p6 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=R1 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=R2 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -170 0 0 {name=R3 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -90 0 0 {name=R4 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -10 0 0 {name=R5 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 70 0 0 {name=R6 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R7 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 230 0 0 {name=R8 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=R1 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R2 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -190 0 0 {name=R3 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=R4 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=R5 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=R6 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 90 0 0 {name=R7 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R8 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 230 0 0 {name=R27 w=0.5u l=8.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -270 0 0 {name=R9 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -190 0 0 {name=R10 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -110 0 0 {name=R11 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -95,24 +97,25 @@ C {sg13g2_pr/cap_cmim.sym} 1060 -410 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1
 C {sg13g2_pr/cap_cmim.sym} 1140 -350 0 0 {name=C3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1220 0 0 0 {name=C4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 0 -210 0 0 {name=l2 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 0 -130 0 0 {name=l3 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 0 -50 0 0 {name=l4 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 0 30 0 0 {name=l5 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 0 110 0 0 {name=l6 sig_type=std_logic lab=t6}
-C {lab_pin.sym} 0 190 0 0 {name=l7 sig_type=std_logic lab=t7}
-C {lab_pin.sym} 300 -230 0 0 {name=l8 sig_type=std_logic lab=h1}
-C {lab_pin.sym} 300 -150 0 0 {name=l9 sig_type=std_logic lab=h2}
-C {lab_pin.sym} 300 -70 0 0 {name=l10 sig_type=std_logic lab=h3}
-C {lab_pin.sym} 300 10 0 0 {name=l11 sig_type=std_logic lab=h4}
-C {lab_pin.sym} 300 90 0 0 {name=l12 sig_type=std_logic lab=h5}
-C {lab_pin.sym} 560 -230 0 0 {name=l13 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 560 -150 0 0 {name=l14 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 560 -70 0 0 {name=l15 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 560 10 0 0 {name=l16 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 560 90 0 0 {name=l17 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 820 -230 0 0 {name=l18 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 820 -150 0 0 {name=l19 sig_type=std_logic lab=l2}
-C {lab_pin.sym} 820 -70 0 0 {name=l20 sig_type=std_logic lab=l3}
-C {lab_pin.sym} 820 10 0 0 {name=l21 sig_type=std_logic lab=l4}
-C {lab_pin.sym} 820 90 0 0 {name=l22 sig_type=std_logic lab=l5}
+C {lab_pin.sym} 0 -220 0 0 {name=l2 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 0 -150 0 0 {name=l3 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 0 -80 0 0 {name=l4 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 0 -10 0 0 {name=l5 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 0 60 0 0 {name=l6 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 0 130 0 0 {name=l7 sig_type=std_logic lab=t7}
+C {lab_pin.sym} 0 200 0 0 {name=l8 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 300 -230 0 0 {name=l9 sig_type=std_logic lab=h1}
+C {lab_pin.sym} 300 -150 0 0 {name=l10 sig_type=std_logic lab=h2}
+C {lab_pin.sym} 300 -70 0 0 {name=l11 sig_type=std_logic lab=h3}
+C {lab_pin.sym} 300 10 0 0 {name=l12 sig_type=std_logic lab=h4}
+C {lab_pin.sym} 300 90 0 0 {name=l13 sig_type=std_logic lab=h5}
+C {lab_pin.sym} 560 -230 0 0 {name=l14 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 560 -150 0 0 {name=l15 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 560 -70 0 0 {name=l16 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 560 10 0 0 {name=l17 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 560 90 0 0 {name=l18 sig_type=std_logic lab=m5}
+C {lab_pin.sym} 820 -230 0 0 {name=l19 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 820 -150 0 0 {name=l20 sig_type=std_logic lab=l2}
+C {lab_pin.sym} 820 -70 0 0 {name=l21 sig_type=std_logic lab=l3}
+C {lab_pin.sym} 820 10 0 0 {name=l22 sig_type=std_logic lab=l4}
+C {lab_pin.sym} 820 90 0 0 {name=l23 sig_type=std_logic lab=l5}
