@@ -59,13 +59,14 @@ test: setup netlist
 bench-pool: setup
 	tclsh tools/bench_pool.tcl
 
-# The osc bench at the crossings of the ranges on the schematic; a study, not part of CI
+# The osc bench at the crossings of the ranges and at 0 degC on the schematic; a study, not part of CI
 SLOW_CROSSINGS := ss_wcs_cold_3v6,ss_wcs_hot_3v0,ss_wcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6
 FAST_CROSSINGS := ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6,ff_bcs_cold_3v0,ff_bcs_cold_3v6,ff_bcs_hot_3v0
+ZERO_CROSSINGS := ff_bcs_zero_3v6,ss_wcs_zero_3v0
 
 crossings: setup netlist
 	signoff sim $(BLOCK)/study/study.toml osc --schematic --samples 0 \
-	  --corner $(SLOW_CROSSINGS),$(FAST_CROSSINGS) --out build/crossings
+	  --corner $(SLOW_CROSSINGS),$(FAST_CROSSINGS),$(ZERO_CROSSINGS) --out build/crossings
 	cat build/crossings/spec/values.csv
 
 # Loop delays, ramp turning points and ramp duty at tt, for the hand check of the period
