@@ -2,7 +2,7 @@
 
 nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
 
-Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). Its temperature drift misses the stretch row by 0.17 %. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). R_T holds one rhigh unit against the temperature coefficient of its rppd units, so the temperature drift is 0.31 % against the 3.0 % stretch row. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
 
 ## Running it
 
@@ -18,7 +18,7 @@ make test       # set-up, netlists and the project's own tests
 | Target | Runs |
 |---|---|
 | `make bench-pool` | the speedup of nersize's run pool |
-| `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges |
+| `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges and at two points at 0 degC |
 | `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
 | `make timing-dc` | R_T, the divider and its tap ratios at DC at tt |
 | `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
