@@ -100,7 +100,7 @@ The frequency_mismatch row takes 40 fixed seeds at tt. The sigma of 40 samples i
 | comparator_h offset sigma | 2.06 mV | 2.33 mV | 4 mV |
 | comparator_l offset sigma | 1.95 mV | 2.19 mV | 4 mV |
 
-The frequency figures are from the signoff run and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, at the commit that put rhigh into R_T. Before rhigh went in, the same two draws gave 0.415 % and 0.422 % over all 200 runs each. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its one short unit adds about 0.1 % in quadrature. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
+The frequency figures are from the signoff run and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, at the commit that put rhigh into R_T. Before rhigh went in, the first draw gave 0.415 % at the commit that added it, and the second draw, run on the tree just before the change, gave 0.422 %, each over all 200 runs. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its one short unit adds about 0.1 % in quadrature. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 comparator runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
 
 With a 1 ns step the osc command stopped one run of 200 (sample 188, at 8.33 us) with "Timestep too small". With `set ngdebug` ngspice reported that the solution had gone to NaN, so a model evaluation failed rather than the circuit, and the KLU solver lost a different sample in the same way. This is why every oscillator bench holds the step at 0.5 ns.
 
