@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc halved offset-parts signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc drift-share halved offset-parts signoff clean
 
 all: netlist layout
 
@@ -81,9 +81,37 @@ offset-parts: setup netlist
 	HOME=$(CURDIR)/build/offset PDK=$(PDK) ngspice -b $(BLOCK)/study/offset_parts.sp >build/offset/offset_parts.log 2>&1
 	grep -E '^(comparator_[hl]|device|group|rss|xm[0-9]|pair|mirror|tail|stage|source|bias) ' build/offset/offset_parts.log
 
-# R_T, the divider and its taps at DC at tt
+# R_T, the divider and its taps at DC at tt, and R_T by hand from the kit's figures
 timing-dc: setup netlist
 	signoff sim $(BLOCK)/study/study.toml timing_dc --corner tt --schematic --samples 0 --out build/timing_dc
+	tclsh $(BLOCK)/study/rt_hand.tcl build/netlist/timing.spice
+
+# R_T's rhigh share in whole rhigh units, each count with the rppd length that holds R_T at tt.
+# Each share is a copy of the tree with the timing sheet written again; its drift at tt, ss and
+# ff and its frequency at the seven corners of the limits file, on the schematic. A study, not part of CI.
+SHARES := 0:78.85u 2:75.43u 3:73.72u 4:72u 5:70.29u
+SEVEN := tt,ss,ff,sf,fs,slow_cold,fast_hot
+
+drift-share: setup
+	rm -rf build/drift_share
+	set -e; for share in $(SHARES); do \
+	  n=$${share%%:*}; l=$${share#*:}; d=build/drift_share/rhigh$$n; \
+	  mkdir -p $$d; git ls-files -z | xargs -0 cp --parents -t $$d; \
+	  python3 tools/sheets/timing.py $$d/$(BLOCK)/schematic/timing.sch $$n $$l; \
+	  $(MAKE) --no-print-directory -C $$d netlist >$$d/netlist.out; \
+	  tclsh $(BLOCK)/study/rt_hand.tcl $$d/build/netlist/timing.spice >$$d/hand.out; \
+	  (cd $$d && signoff sim signoff/rc_oscillator.toml temperature --corner tt,ss,ff \
+	    --schematic --samples 0 --out build/temperature >temperature.out); \
+	  (cd $$d && signoff sim signoff/rc_oscillator.toml osc --corner $(SEVEN) \
+	    --schematic --samples 0 --out build/osc >osc.out); \
+	done
+	@for share in $(SHARES); do \
+	  d=build/drift_share/rhigh$${share%%:*}; \
+	  echo "rhigh units $${share%%:*}, rppd units $${share#*:}:"; \
+	  grep -E '^(rhigh_share_pct|r_t_hand_kohm|f_drift_hand_pct) ' $$d/hand.out; \
+	  grep -oE '^temperature [a-z_]+:|drift_pct=[0-9.]+' $$d/temperature.out | paste -d' ' - -; \
+	  grep -oE '^osc [a-z_]+:|freq_mhz=[0-9.]+' $$d/osc.out | paste -d' ' - -; \
+	done
 
 # The halved-input copy at tt on the schematic; a study, not part of CI.
 # The copy's block netlist must hold M2 of comparator_h at 5u beside M1 at 10u before it is simulated.

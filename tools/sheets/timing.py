@@ -16,10 +16,14 @@ s.port('opin', XP, -320, 'VL')
 s.port('iopin', -120, VDD, 'VDD', flip=1)
 s.port('iopin', -120, VSS, 'VSS', flip=1)
 
-# R_T: eight rppd units and one rhigh unit against rppd's temperature coefficient
-RT_RPPD, RT_RHIGH = '72u', '8.5u'
+# R_T: eight rppd units and whole rhigh units against rppd's temperature coefficient.
+# The study of the rhigh share (make drift-share) passes other counts and rppd lengths.
+RT_RHIGH_UNITS = int(sys.argv[2]) if len(sys.argv) > 2 else 4
+RT_RPPD = sys.argv[3] if len(sys.argv) > 3 else '72u'
+RT_RHIGH = '2.05u'
 rt = [s.rppd('R%d' % (k + 1), 0, -330 + 70 * k, '0.5u', RT_RPPD) for k in range(8)]
-rt.append(s.rhigh('R27', 0, 230, '0.5u', RT_RHIGH))
+# the rhigh units climb a second column, from the foot of the rppd column
+rh = [s.rhigh('R%d' % (27 + k), 150, 160 - 70 * k, '0.5u', RT_RHIGH, rot=2) for k in range(RT_RHIGH_UNITS)]
 col = []
 for k, x in enumerate((X1, X2, X3)):
     col.append([s.rppd('R%d' % (9 + 6 * k + j), x, -270 + 80 * j, '0.5u', '240u') for j in range(6)])
@@ -39,8 +43,17 @@ s.wire((-120, VSS), (0, VSS), (X3, VSS), (XC4, VSS))
 
 # R_T from DRV to RAMP, C_T to VSS
 s.wire((-120, -380), (0, -380), rt[0]['P'])
-chain(rt, ['t%d' % k for k in range(1, 9)])
-s.wire(rt[-1]['M'], (0, 290), c1['c0'])
+chain(rt, ['t%d' % k for k in range(1, 8)])
+if rh:
+    s.wire(rt[-1]['M'], rh[0]['P'])
+    s.lab(rt[-1]['M'], 't8', 'l')
+    for k, (a, b) in enumerate(zip(rh, rh[1:])):
+        s.wire(a['M'], b['P'])
+        s.lab(b['P'], 't%d' % (9 + k))
+    s.wire(rh[-1]['M'], (220, rh[-1]['M'][1]), (220, 290), (120, 290))
+else:
+    s.wire(rt[-1]['M'], (0, 290))
+s.wire((0, 290), c1['c0'])
 s.wire((0, 290), (120, 290))
 s.wire(c1['c1'], (0, VSS))
 

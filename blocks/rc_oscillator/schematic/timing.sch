@@ -19,8 +19,13 @@ N 0 -90 0 -80 {}
 N 0 -20 0 -10 {}
 N 0 50 0 60 {}
 N 0 120 0 130 {}
-N 0 190 0 200 {}
-N 0 260 0 290 {}
+N 0 190 150 190 {}
+N 150 120 150 130 {}
+N 150 50 150 60 {}
+N 150 -20 150 -10 {}
+N 150 -80 220 -80 {}
+N 220 -80 220 290 {}
+N 120 290 220 290 {}
 N 0 290 0 320 {}
 N 0 290 120 290 {}
 N 0 380 0 440 {}
@@ -73,7 +78,10 @@ C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=R5 w=0.5u l=72u model=rppd body=VSS spice
 C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=R6 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 90 0 0 {name=R7 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R8 w=0.5u l=72u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 0 230 0 0 {name=R27 w=0.5u l=8.5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 160 2 0 {name=R27 w=0.5u l=2.05u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 90 2 0 {name=R28 w=0.5u l=2.05u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 20 2 0 {name=R29 w=0.5u l=2.05u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 -50 2 0 {name=R30 w=0.5u l=2.05u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -270 0 0 {name=R9 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -190 0 0 {name=R10 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 300 -110 0 0 {name=R11 w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -103,19 +111,22 @@ C {lab_pin.sym} 0 -80 0 0 {name=l4 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 0 -10 0 0 {name=l5 sig_type=std_logic lab=t5}
 C {lab_pin.sym} 0 60 0 0 {name=l6 sig_type=std_logic lab=t6}
 C {lab_pin.sym} 0 130 0 0 {name=l7 sig_type=std_logic lab=t7}
-C {lab_pin.sym} 0 200 0 0 {name=l8 sig_type=std_logic lab=t8}
-C {lab_pin.sym} 300 -230 0 0 {name=l9 sig_type=std_logic lab=h1}
-C {lab_pin.sym} 300 -150 0 0 {name=l10 sig_type=std_logic lab=h2}
-C {lab_pin.sym} 300 -70 0 0 {name=l11 sig_type=std_logic lab=h3}
-C {lab_pin.sym} 300 10 0 0 {name=l12 sig_type=std_logic lab=h4}
-C {lab_pin.sym} 300 90 0 0 {name=l13 sig_type=std_logic lab=h5}
-C {lab_pin.sym} 560 -230 0 0 {name=l14 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 560 -150 0 0 {name=l15 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 560 -70 0 0 {name=l16 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 560 10 0 0 {name=l17 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 560 90 0 0 {name=l18 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 820 -230 0 0 {name=l19 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 820 -150 0 0 {name=l20 sig_type=std_logic lab=l2}
-C {lab_pin.sym} 820 -70 0 0 {name=l21 sig_type=std_logic lab=l3}
-C {lab_pin.sym} 820 10 0 0 {name=l22 sig_type=std_logic lab=l4}
-C {lab_pin.sym} 820 90 0 0 {name=l23 sig_type=std_logic lab=l5}
+C {lab_pin.sym} 0 190 0 0 {name=l8 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 150 120 0 1 {name=l9 sig_type=std_logic lab=t9}
+C {lab_pin.sym} 150 50 0 1 {name=l10 sig_type=std_logic lab=t10}
+C {lab_pin.sym} 150 -20 0 1 {name=l11 sig_type=std_logic lab=t11}
+C {lab_pin.sym} 300 -230 0 0 {name=l12 sig_type=std_logic lab=h1}
+C {lab_pin.sym} 300 -150 0 0 {name=l13 sig_type=std_logic lab=h2}
+C {lab_pin.sym} 300 -70 0 0 {name=l14 sig_type=std_logic lab=h3}
+C {lab_pin.sym} 300 10 0 0 {name=l15 sig_type=std_logic lab=h4}
+C {lab_pin.sym} 300 90 0 0 {name=l16 sig_type=std_logic lab=h5}
+C {lab_pin.sym} 560 -230 0 0 {name=l17 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 560 -150 0 0 {name=l18 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 560 -70 0 0 {name=l19 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 560 10 0 0 {name=l20 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 560 90 0 0 {name=l21 sig_type=std_logic lab=m5}
+C {lab_pin.sym} 820 -230 0 0 {name=l22 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 820 -150 0 0 {name=l23 sig_type=std_logic lab=l2}
+C {lab_pin.sym} 820 -70 0 0 {name=l24 sig_type=std_logic lab=l3}
+C {lab_pin.sym} 820 10 0 0 {name=l25 sig_type=std_logic lab=l4}
+C {lab_pin.sym} 820 90 0 0 {name=l26 sig_type=std_logic lab=l5}
