@@ -101,17 +101,18 @@ drift-share: setup
 	  $(MAKE) --no-print-directory -C $$d netlist >$$d/netlist.out; \
 	  tclsh $(BLOCK)/study/rt_hand.tcl $$d/build/netlist/timing.spice >$$d/hand.out; \
 	  (cd $$d && signoff sim signoff/rc_oscillator.toml temperature --corner tt,ss,ff \
-	    --schematic --samples 0 --out build/temperature >temperature.out); \
+	    --schematic --samples 0 --out build/temperature >temperature.out) || touch $$d/failed; \
 	  (cd $$d && signoff sim signoff/rc_oscillator.toml osc --corner $(SEVEN) \
-	    --schematic --samples 0 --out build/osc >osc.out); \
+	    --schematic --samples 0 --out build/osc >osc.out) || touch $$d/failed; \
 	done
 	@for share in $(SHARES); do \
 	  d=build/drift_share/rhigh$${share%%:*}; \
 	  echo "rhigh units $${share%%:*}, rppd units $${share#*:}:"; \
 	  grep -E '^(rhigh_share_pct|r_t_hand_kohm|f_drift_hand_pct) ' $$d/hand.out; \
-	  grep -oE '^temperature [a-z_]+:|drift_pct=[0-9.]+' $$d/temperature.out | paste -d' ' - -; \
-	  grep -oE '^osc [a-z_]+:|freq_mhz=[0-9.]+' $$d/osc.out | paste -d' ' - -; \
+	  grep -E '^temperature [a-z_]+:' $$d/temperature.out | grep -oE '^temperature [a-z_]+:|drift_pct=[0-9.]+|ngspice: [^;]*' | paste -d' ' - -; \
+	  grep -E '^osc [a-z_]+:' $$d/osc.out | grep -oE '^osc [a-z_]+:|freq_mhz=[0-9.]+|ngspice: [^;]*' | paste -d' ' - -; \
 	done
+	@! ls build/drift_share/*/failed 2>/dev/null || { echo "error: a run failed in the shares above" >&2; exit 1; }
 
 # The halved-input copy at tt on the schematic; a study, not part of CI.
 # The copy's block netlist must hold M2 of comparator_h at 5u beside M1 at 10u before it is simulated.

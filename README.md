@@ -2,7 +2,7 @@
 
 nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
 
-Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). R_T holds one rhigh unit against the temperature coefficient of its rppd units, so the temperature drift is 0.31 % against the 3.0 % stretch row. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). R_T holds four rhigh units against the temperature coefficient of its rppd units, so the temperature drift is 0.31 % at tt against the 3.0 % stretch row, and `make drift-share` shows how the drift and the frequency move with that share. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
 
 ## Running it
 
@@ -20,7 +20,8 @@ make test       # set-up, netlists and the project's own tests
 | `make bench-pool` | the speedup of nersize's run pool |
 | `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges and at two points at 0 degC |
 | `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
-| `make timing-dc` | R_T, the divider and its tap ratios at DC at tt |
+| `make timing-dc` | R_T, the divider and its tap ratios at DC at tt, and R_T by hand from the kit's figures |
+| `make drift-share` | the temperature drift at tt, ss and ff and the frequency at the seven corners, for 0, 2, 3, 4 and 5 rhigh units in R_T |
 | `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
 | `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
 

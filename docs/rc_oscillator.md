@@ -8,7 +8,7 @@
 | VSS | ground | |
 | OUT | output | clock, rail to rail, high while C_T charges, specified with a 1 pF load |
 
-The schematic is a hierarchy that the layout will follow, one xschem sheet and symbol per cell under `blocks/rc_oscillator/schematic/`. The bias, timing, logic and top sheets and the five symbols were written by the scripts in `tools/sheets/`, which put every wire end on a pin (for example `python3 tools/sheets/timing.py blocks/rc_oscillator/schematic/timing.sch` from the root). A size changed later in xschem is not carried back into the scripts. The top sheet names its symbols by their path from the repository's root, so xschem is started there with the kit's xschemrc, as the Makefile does.
+The schematic is a hierarchy that the layout will follow, one xschem sheet and symbol per cell under `blocks/rc_oscillator/schematic/`. The bias, timing, logic and top sheets and the five symbols were written by the scripts in `tools/sheets/`, which put every wire end on a pin (for example `python3 tools/sheets/timing.py blocks/rc_oscillator/schematic/timing.sch` from the root). `tests/sheets.test` fails when a committed sheet differs from its script's output, so sizes are changed in the scripts. The timing script also takes a number of rhigh units and an rppd length, which only the share study below uses. The top sheet names its symbols by their path from the repository's root, so xschem is started there with the kit's xschemrc, as the Makefile does.
 
 | Cell | Contents |
 |---|---|
@@ -29,7 +29,7 @@ On the supply ramp the node `p` between XM6 and XM5 swings to -7.3 V at 0.29 us 
 
 ## Timing cell
 
-R_T is eight rppd units of 0.5u/72u and one rhigh unit of 0.5u/8.5u in series (321.5 kOhm at tt), and C_T is one 35.7 um square cap_cmim (1.92 pF). The rhigh unit holds R_T nearly constant over temperature (see Supply and temperature). The divider is eighteen 0.5u/240u units from VDD to VSS, six per segment, with VH after the sixth and VL after the twelfth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 495 kOhm.
+R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series (321.5 kOhm at tt), and C_T is one 35.7 um square cap_cmim (1.92 pF). The rhigh units hold R_T nearly constant over temperature (see Temperature and the rhigh share). The divider is eighteen 0.5u/240u units from VDD to VSS, six per segment, with VH after the sixth and VL after the twelfth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 495 kOhm.
 
 Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 0.94 pF each). Three equal capacitors divide exactly as the three equal segments do, so the taps follow VDD without a lag, and each tap still sees 1.9 pF against the kicks. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
 
@@ -45,19 +45,19 @@ The latch starts in a defined state because C_T is empty at power-up. While `ram
 
 The osc bench (`blocks/rc_oscillator/benches/osc.sp`) ramps VDD from 0 in 1 us, runs to 11 us with a 1 pF load on OUT and counts edges of OUT at VDD/2 from the end of the ramp. Frequency and duty are taken over the whole cycles from the third rising edge on, and the supply current is the mean over the same cycles. Start-up runs from the end of the ramp to the second rising edge, which ends the first full cycle. A run whose transient stops early, whose output does not toggle four times, or which leaves fewer than two whole cycles prints no figures and exits non-zero. The time step is held at 0.5 ns (see below). With a 5 ns step an earlier latch flipped back within one step after a reset edge.
 
-The table gives the figures of `signoff run signoff/rc_oscillator.toml` on the schematic netlist at the commit that put rhigh into R_T. The binding rows hold supply current, duty cycle and start-up at the five corners at 3.3 V and 27 degC, and frequency at all seven. slow_cold and fast_hot feed the extremes rows, which are stretch rows.
+The table gives the figures of `signoff run signoff/rc_oscillator.toml` on the schematic netlist, run on the tree of commit 7d1542e, which made R_T's rhigh part four units. The binding rows hold supply current, duty cycle and start-up at the five corners at 3.3 V and 27 degC, and frequency at all seven. slow_cold and fast_hot feed the extremes rows, which are stretch rows.
 
 | Figure | tt | ss | ff | sf | fs | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Frequency (MHz) | 1.005 | 0.829 | 1.242 | 1.005 | 1.005 | 0.822 | 1.240 |
-| Duty cycle (%) | 49.50 | 49.54 | 49.44 | 49.50 | 49.50 | 49.56 | 49.40 |
-| Supply current (uA) | 15.42 | 13.29 | 18.26 | 15.46 | 15.38 | 11.58 | 21.36 |
+| Frequency (MHz) | 1.0047 | 0.8295 | 1.2409 | 1.0049 | 1.0045 | 0.8222 | 1.2389 |
+| Duty cycle (%) | 49.50 | 49.54 | 49.44 | 49.49 | 49.50 | 49.55 | 49.39 |
+| Supply current (uA) | 15.41 | 13.24 | 18.20 | 15.51 | 15.35 | 11.62 | 21.34 |
 | Start-up (us) | 1.76 | 2.22 | 1.34 | 1.76 | 1.75 | 2.29 | 1.84 |
 | Extra latch edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | VH at decision (mV) | -1.2 | -1.0 | -1.4 | -1.2 | -1.2 | -0.8 | 0.1 |
 | VL at decision (mV) | -2.2 | -1.9 | -2.7 | -2.2 | -2.2 | -1.5 | -2.5 |
 
-rhigh's sheet resistance spreads further over the passive corners than rppd's (1020 to 1700 Ohm/sq against 234 to 286 Ohm/sq), so its share widens the frequency range. Against tt, the ss corner moved from 0.834 to 0.825 of its frequency and the ff corner from 1.220 to 1.236 when rhigh went in (0.825 to 1.207 MHz over the seven corners before).
+rhigh's sheet resistance spreads further over the passive corners than rppd's (1020 to 1700 Ohm/sq against 234 to 286 Ohm/sq), so its share widens the frequency range: without rhigh the seven corners span 0.837 to 1.223 MHz, and with it 0.822 to 1.241 MHz (the share study below).
 
 ## Supply and temperature
 
@@ -65,30 +65,43 @@ The supply bench (`blocks/rc_oscillator/benches/supply.sp`) runs the osc bench's
 
 | Corner | 3.0 V (MHz) | 3.3 V (MHz) | 3.6 V (MHz) | Supply change |
 |---|---|---|---|---|
-| tt | 1.0001 | 1.0048 | 1.0087 | 0.854 % |
-| ss | 0.8255 | 0.8291 | 0.8323 | 0.823 % |
-| ff | 1.2361 | 1.2422 | 1.2473 | 0.898 % |
-| sf | 1.0003 | 1.0048 | 1.0092 | 0.881 % |
-| fs | 1.0000 | 1.0046 | 1.0086 | 0.853 % |
+| tt | 1.0001 | 1.0047 | 1.0089 | 0.878 % |
+| ss | 0.8259 | 0.8295 | 0.8328 | 0.839 % |
+| ff | 1.2352 | 1.2409 | 1.2463 | 0.893 % |
+| sf | 1.0002 | 1.0049 | 1.0088 | 0.857 % |
+| fs | 0.9998 | 1.0045 | 1.0085 | 0.867 % |
 
-The worst supply change is 0.898 % at ff, against the 1.5 % design target and the 2 % row. The frequency rises with the supply because the loop delays shrink. The period bench (see Period and duty by hand) run at tt with `--at vdd=3.0,3.6` gives 66.9 ns of loop delay at 3.0 V and 62.4 ns at 3.6 V, while the ramp's time constant moves by only 0.12 %.
+The worst supply change is 0.893 % at ff, against the 1.5 % design target and the 2 % row. The frequency rises with the supply because the loop delays shrink. The period bench (see Period and duty by hand) run at tt with `--at vdd=3.0,3.6` gives 67.1 ns of loop delay at 3.0 V and 61.8 ns at 3.6 V, while the ramp's time constant moves by only 0.12 %.
 
-Over temperature at tt the frequency is 1.0017 MHz at -40 degC, 1.0048 MHz at 27 degC and 1.0018 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row.
+## Temperature and the rhigh share
 
-rppd alone would miss that row. Its coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.96 % at -40 degC and +2.05 % at 125 degC, and with eight 80 um units the drift was 3.17 %. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 % at the two ends), and one rhigh unit in series nearly cancels the linear term. The unit is 27.8 kOhm, 8.7 % of R_T. Summing the kit's coefficients over the units, contacts included, gives R_T at +0.56 % at -40 degC and +0.06 % at 125 degC. The timing cell's DC study at the three temperatures (`signoff sim blocks/rc_oscillator/study/study.toml timing_dc --corner tt --schematic --samples 0 --at temp=-40,27,125`) gave 323.28, 321.47 and 321.64 kOhm, the same figures to 0.01 kOhm. Both coefficients have a square term, so what is left is a bow with its low point near room temperature.
+Over temperature at tt the frequency is 1.0016 MHz at -40 degC, 1.0047 MHz at 27 degC and 1.0017 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row (the signoff run above).
 
-The period bench at tt, run with `--at temp=-40,125` beside `make period`, gives the ramp's time constant as 641.3, 638.3 and 639.6 ns at the three temperatures, which follows R_T, and the two loop delays together as 63.9, 64.4 and 64.7 ns, which add a slight slope. The period is 998.5, 995.4 and 998.5 ns. The frequency therefore peaks near room temperature and falls by about 0.3 % at either end, and no length of the rhigh unit brings the drift much below that. The square terms weighted by the two shares give about 0.55 ppm/K2, and a parabola of that curvature with equal values at -40 and 125 degC lies 0.55 ppm/K2 x 67 K x 98 K = 0.36 % below them at 27 degC. We chose the length with the temperature bench at tt on copies of the block's netlist with edited lengths (scratch runs, not committed), and 72 um rppd units then put the frequency at 1.0 MHz.
+R_T's share of rhigh sets the drift. rppd's coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.93 % at -40 degC and +2.01 % at 125 degC. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 %). The share study (`make drift-share`) writes the timing sheet again in copies of the tree with 0, 2, 3, 4 and 5 rhigh units of 0.5u/2.05u (6.96 kOhm each at tt), gives the eight rppd units the length that holds R_T at 321.5 kOhm at tt, and runs the temperature bench at tt, ss and ff and the osc bench at the seven corners, on the schematic. The drift by hand is the frequency drift that R_T alone would give, from both kinds' tc1 and tc2 summed over the units and their ends (`blocks/rc_oscillator/study/rt_hand.tcl`, which `make timing-dc` also runs). The figures are from `make drift-share` at commit 7d1542e.
 
-| rppd unit | rhigh unit | -40 degC (MHz) | 27 degC (MHz) | 125 degC (MHz) | Drift |
-|---|---|---|---|---|---|
-| 74 um | 6 um | 1.0052 | 1.0041 | 0.9958 | 0.94 % |
-| 74 um | 7 um | 0.9941 | 0.9946 | 0.9885 | 0.61 % |
-| 74 um | 8 um | 0.9838 | 0.9856 | 0.9813 | 0.43 % |
-| 74 um | 9 um | 0.9734 | 0.9765 | 0.9741 | 0.32 % |
-| 72 um | 8.5 um | 1.0017 | 1.0048 | 1.0018 | 0.31 % |
-| 72 um | 8.8 um | 0.9983 | 1.0018 | 0.9995 | 0.36 % |
-| 72 um | 9 um | 0.9963 | 1.0001 | 0.9981 | 0.37 % |
-| 71 um | 9 um | 1.0082 | 1.0121 | 1.0104 | 0.38 % |
+| rhigh units | Share of R_T | rppd unit | Drift by hand | Drift at tt | at ss | at ff |
+|---|---|---|---|---|---|---|
+| 0 | 0 % | 78.85 um | 2.91 % | 3.16 % | 3.11 % | 3.21 % |
+| 2 | 4.33 % | 75.43 um | 1.21 % | 1.58 % | 1.31 % | 1.88 % |
+| 3 | 6.49 % | 73.72 um | 0.54 % | 0.77 % | 0.56 % | run stopped |
+| 4 | 8.66 % | 72 um | 0.56 % | 0.31 % | 0.46 % | 0.60 % |
+| 5 | 10.82 % | 70.29 um | 1.37 % | 0.81 % | 1.33 % | 0.38 % |
+
+| rhigh units | tt (MHz) | ss | ff | sf | fs | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| 0 | 1.0027 | 0.8365 | 1.2234 | 1.0030 | 1.0025 | 0.8419 | 1.2025 |
+| 2 | 1.0038 | 0.8331 | 1.2319 | 1.0038 | 1.0036 | 0.8318 | 1.2204 |
+| 3 | 1.0041 | 0.8313 | 1.2364 | 1.0042 | 1.0040 | 0.8269 | 1.2293 |
+| 4 | 1.0047 | 0.8295 | 1.2409 | 1.0049 | 1.0045 | 0.8222 | 1.2389 |
+| 5 | 1.0052 | 0.8277 | 1.2454 | 1.0052 | 1.0048 | 0.8172 | 1.2479 |
+
+With three units the temperature bench at ff stopped at -40 degC with "Timestep too small" (see Mismatch for such stops). Repeated on its own with a 0.4 ns step (a scratch run), it gave 1.21 %.
+
+We chose four units. They give the least drift at tt, and the drift at ss and ff stays under the design targets of 1.0 % at tt and 1.5 % at ss and ff. Five units also meet those targets but put fast_hot at 1.248 MHz, next to the 1.25 MHz design target, and three units leave 0.77 % at tt. Four units of 2.05 um hold the same 27.8 kOhm as the single 8.5 um unit drawn before them, so the figures hardly moved, and they let the share be set in whole units when the cell is laid out.
+
+The drift by hand and the simulated drift at tt are 0.25 points apart with no rhigh and with four units, on opposite sides. The period bench at tt, run at the three temperatures (`make period` and the same bench with `--at temp=-40,125`), shows why. The ramp's time constant is 641.4, 638.4 and 639.7 ns at -40, 27 and 125 degC, while the hand R_T is 323.27, 321.45 and 321.63 kOhm, so the capacitance the ramp sees grows by 0.24 % from -40 to 125 degC. C_T's own coefficient (3.6 ppm/K in the kit) gives 0.06 % of that, and we take the rest to be the input devices' gate capacitance on `ramp`. That raises the period at the hot end against R_T alone, which adds to the drift of an all-rppd R_T and takes from the bow of the chosen one. The loop delays add 0.5 ns (63.95, 64.14 and 64.47 ns). The timing cell's DC study at the three temperatures (`signoff sim blocks/rc_oscillator/study/study.toml timing_dc --corner tt --schematic --samples 0 --at temp=-40,27,125`) gave 323.27, 321.45 and 321.63 kOhm, the hand figures to 0.01 kOhm.
+
+Both kinds' coefficients have a square term, so what is left is a bow with its low point near room temperature. The square terms weighted by the two shares give about 0.55 ppm/K2, and a parabola of that curvature with equal values at -40 and 125 degC lies 0.55 ppm/K2 x 67 K x 98 K = 0.36 % below them at 27 degC, so no share brings the drift much below 0.3 %.
 
 ## Mismatch
 
@@ -96,15 +109,15 @@ The frequency_mismatch row takes 40 fixed seeds at tt. The sigma of 40 samples i
 
 | Figure | 40 samples (signoff run) | 200 samples | Design target |
 |---|---|---|---|
-| sigma/mean of frequency | 0.447 % | 0.430 % (mean 1.0032 MHz), 0.446 % with `--seed 2` (mean 1.0028 MHz), each over 199 runs | 0.75 % |
+| sigma/mean of frequency | 0.449 % | 0.470 %, 0.480 % with `--seed 2` (mean 1.0007 MHz each), each over all 200 runs | 0.75 % |
 | comparator_h offset sigma | 2.06 mV | 2.33 mV | 4 mV |
 | comparator_l offset sigma | 1.95 mV | 2.19 mV | 4 mV |
 
-The frequency figures are from the signoff run and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, at the commit that put rhigh into R_T. Before rhigh went in, the first draw gave 0.415 % at the commit that added it, and the second draw, run on the tree just before the change, gave 0.422 %, each over all 200 runs. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its one short unit adds about 0.1 % in quadrature. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 comparator runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
+The frequency figures are from the signoff run above and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, on the tree of commit 7d1542e. With one 8.5 um rhigh unit the two draws gave 0.430 % and 0.446 % over 199 runs each, and with no rhigh 0.415 % and 0.422 % over all 200. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its part adds about 0.1 % in quadrature. Four short units hold the same area as the one long unit. The step from 0.44 to 0.475 % between the two drawings, two draws each, is 1.7 times the standard error of that difference, and we have not separated it further. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 comparator runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
 
 With a 1 ns step the osc command stopped one run of 200 (sample 188, at 8.33 us) with "Timestep too small". With `set ngdebug` ngspice reported that the solution had gone to NaN, so a model evaluation failed rather than the circuit, and the KLU solver lost a different sample in the same way. This is why every oscillator bench holds the step at 0.5 ns.
 
-With rhigh in R_T the 0.5 ns step no longer saves every sample. In each of the two frequency draws one run stopped with "Timestep too small" (sample 68 at 7.19 us, sample 20177 at 10.70 us), and with `set ngdebug` sample 68 again showed the solution at NaN. ngspice names `vbn` as the node in trouble, but that is only the first node of its list once every node is NaN, so it does not point at a device. Each run finished when it was repeated on its own with a 0.4 ns step, and sample 68 also with a 0.3 ns step, with gear integration, with KLU and with reltol = 1e-4, at 1.0107 MHz each time within 0.02 %. We have not found which model evaluation fails, nor whether the rhigh unit has a part in it, since any change to the run moves the failure. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect about one failed run in 200 and report it as such.
+With rhigh in R_T the 0.5 ns step no longer saves every run. With one 8.5 um unit, in each of the two frequency draws one run stopped with "Timestep too small" (sample 68 at 7.19 us, sample 20177 at 10.70 us), and with `set ngdebug` sample 68 again showed the solution at NaN. Each run finished when it was repeated on its own with a 0.4 ns step, and sample 68 also with a 0.3 ns step, with gear integration, with KLU and with reltol = 1e-4, at 1.0107 MHz each time within 0.02 %. With four units all 400 runs of the two draws finished, but two runs without mismatch stopped in the same way: the temperature bench of the three-unit share at ff at -40 degC (3.56 us), and the crossing ff_bcs_cold_3v0 of the chosen design (5.61 us, see Crossings). Each stop is repeatable, and in each ngspice names a node of the bias cell (`vbn`, `xbias.s`). In scratch runs of that crossing with the load nudged by 1 to 64 parts in 100,000, none of 64 runs stopped, and with the four rhigh units swapped for rppd units of the same resistance one of 64 stopped (at 3.59 us). So the stops do not need rhigh, and we have not found which model evaluation fails, since any change to the run moves the failure. A rate near one run in a hundred at that corner, and one in two hundred at tt with mismatch, is what these runs show. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect such runs and report them.
 
 ## Period and duty by hand
 
@@ -113,56 +126,56 @@ Each half-period is the time the ramp takes between its turning points plus the 
     T_high = RC ln((VDD - floor)/(VDD - VH)) + t_h
     T_low  = RC ln(peak/VL) + t_l
 
-R_T is eight rppd units of 72 um by 0.5 um and one rhigh unit of 8.5 um by 0.5 um. The kit's rppd model widens each unit by 12 nm and adds 70 Ohm at each end, so an rppd unit is 260 Ohm/sq x 72/0.512 + 140 Ohm = 36.70 kOhm. The rhigh model narrows its unit by 80 nm and adds 160 Ohm at each end, so it is 1360 Ohm/sq x 8.5/0.42 + 320 Ohm = 27.84 kOhm, and R_T is 321.46 kOhm. The timing cell's DC study (`blocks/rc_oscillator/study/timing_dc.sp`, `make timing-dc`) gave 321.47 kOhm at tt, a divider of 2196.3 kOhm against 18 x 122.0 kOhm by the same sum, and tap ratios of 0.66667 and 0.33333. C_T is 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF. RC is then 616.3 ns.
+R_T is eight rppd units of 72 um by 0.5 um and four rhigh units of 2.05 um by 0.5 um. The kit's rppd model widens each unit by 12 nm and adds 70 Ohm at each end, so an rppd unit is 260 Ohm/sq x 72/0.512 + 140 Ohm = 36.70 kOhm. The rhigh model narrows its unit by 80 nm and adds 160 Ohm at each end, so a unit is 1360 Ohm/sq x 2.05/0.42 + 320 Ohm = 6.958 kOhm, and R_T is 321.45 kOhm. `make timing-dc` prints this sum (`rt_hand.tcl`) beside the timing cell's DC study (`blocks/rc_oscillator/study/timing_dc.sp`), which gave 321.45 kOhm at tt, a divider of 2196.3 kOhm against 18 x 122.0 kOhm by the same sum, and tap ratios of 0.66667 and 0.33333. C_T is 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF. RC is then 616.2 ns.
 
-The period bench (`blocks/rc_oscillator/study/period.sp`, `make period`) measures the loop delays and the ramp's turning points in one steady cycle at tt. It gives t_h = 26.8 ns and t_l = 37.6 ns, of which the comparators take 25.6 and 37.5 ns to their own outputs at VDD/2. The latch has flipped by then, because the slow comparator edge turns the set or reset device on well below VDD/2.
+The period bench (`blocks/rc_oscillator/study/period.sp`, `make period`) measures the loop delays and the ramp's turning points in one steady cycle at tt. It gives t_h = 26.7 ns and t_l = 37.4 ns, of which the comparators take 25.5 and 37.5 ns to their own outputs at VDD/2. The latch has flipped by then, because the slow comparator edge turns the set or reset device on well below VDD/2.
 
 | Figure at tt | By hand | Simulated |
 |---|---|---|
-| Period | 950.4 ns | 995.4 ns |
-| Frequency | 1.052 MHz | 1.0047 MHz |
-| Ramp peak | 2.2478 V | 2.2464 V |
-| Ramp floor | 1.0329 V | 1.0349 V |
-| Driver duty | 49.71 % | 49.71 % |
+| Period | 950.1 ns | 995.2 ns |
+| Frequency | 1.053 MHz | 1.0047 MHz |
+| Ramp peak | 2.2477 V | 2.2463 V |
+| Ramp floor | 1.0332 V | 1.0352 V |
+| Driver duty | 49.71 % | 49.72 % |
 
-The hand period is 4.5 % short, within the 10 % we allow. Most of the difference is capacitance on `ramp` beyond C_T. The bench also fits the ramp's time constant between 0.4 and 0.6 VDD, away from both decisions, and gets 638.3 ns, 3.6 % above R_T C_T. That is about 68 fF more, which is the size of the two input gates on `ramp` (20 um2 each). With 638.3 ns in the hand formula the period is 981.0 ns, 1.4 % short, and we did not separate that rest further. It may come from the input pair's Miller capacitance near each threshold.
+The hand period is 4.5 % short, within the 10 % we allow. Most of the difference is capacitance on `ramp` beyond C_T. The bench also fits the ramp's time constant between 0.4 and 0.6 VDD, away from both decisions, and gets 638.4 ns, 3.6 % above R_T C_T. That is about 69 fF more, which is the size of the two input gates on `ramp` (20 um2 each). With 638.4 ns in the hand formula the period is 980.8 ns, 1.4 % short, and we did not separate that rest further. It may come from the input pair's Miller capacitance near each threshold.
 
-Duty is measured a second way from the ramp itself. The ramp rises for 494.6 ns between its floor and its next peak and falls for 500.6 ns, which gives 49.70 %. The driver's edges give 49.71 % and the osc bench reads 49.50 % at OUT. So OUT's high time is 2.1 ns shorter than the driver's, which is the difference between the output buffer's and the driver's delays on the two edges. We did not measure the buffer's edges on their own. A swapped edge would read 50.30 % from the ramp and 50.50 % at OUT, well apart from both figures. The figures in this section are from `make period` and `make timing-dc` at the commit that put rhigh into R_T.
+Duty is measured a second way from the ramp itself. The ramp rises for 494.9 ns between its floor and its next peak and falls for 500.4 ns, which gives 49.73 %. The driver's edges give 49.72 % and the osc bench reads 49.50 % at OUT. So OUT's high time is 2.2 ns shorter than the driver's, which is the difference between the output buffer's and the driver's delays on the two edges. We did not measure the buffer's edges on their own. A swapped edge would read 50.27 % from the ramp and 50.50 % at OUT, well apart from both figures. The figures in this section are from `make period` and `make timing-dc` at commit 7d1542e.
 
 ## Crossings
 
-The rows' corners hold the process and the passives at the same end. The crossings study runs the osc bench on the schematic at the other combinations of ss or ff transistors, wcs or bcs resistors and capacitors, -40 or 125 degC and 3.0 or 3.6 V. It is run once, outside CI, with `make crossings`, which calls `signoff sim` on `blocks/rc_oscillator/study/study.toml`. That file adds these corners to the block's configuration and nothing else, so the rows and limits are the specification's. slow_cold and fast_hot are the remaining two combinations and are in the table above. Since R_T holds rhigh, the frequency bows over temperature with its peak near room temperature, so the study also runs the fastest and slowest ends at 0 degC (ff_bcs_zero_3v6 and ss_wcs_zero_3v0), 16 corners in all. The figures are from `make crossings` at the commit that put rhigh into R_T.
+The rows' corners hold the process and the passives at the same end. The crossings study runs the osc bench on the schematic at the other combinations of ss or ff transistors, wcs or bcs resistors and capacitors, -40 or 125 degC and 3.0 or 3.6 V. It is run once, outside CI, with `make crossings`, which calls `signoff sim` on `blocks/rc_oscillator/study/study.toml`. That file adds these corners to the block's configuration and nothing else, so the rows and limits are the specification's. slow_cold and fast_hot are the remaining two combinations and are in the table above. Since R_T holds rhigh, the frequency bows over temperature with its peak near room temperature, so the study also runs the fastest and slowest ends at 0 degC (ff_bcs_zero_3v6 and ss_wcs_zero_3v0), 16 corners in all. The figures are from `make crossings` at commit 7d1542e.
 
 | Crossing | Frequency (MHz) | Duty (%) | Supply current (uA) | Start-up (us) |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.828 | 49.60 | 13.51 | 2.23 |
-| ss_wcs_hot_3v0 | 0.825 | 49.44 | 13.77 | 1.03 |
-| ss_wcs_hot_3v6 | 0.832 | 49.51 | 15.56 | 2.19 |
-| ss_bcs_cold_3v0 | 1.228 | 49.43 | 15.67 | 1.40 |
-| ss_bcs_cold_3v6 | 1.240 | 49.49 | 18.30 | 1.36 |
-| ss_bcs_hot_3v0 | 1.221 | 49.27 | 18.82 | 0.95 |
-| ss_bcs_hot_3v6 | 1.232 | 49.36 | 21.24 | 1.54 |
-| ff_wcs_cold_3v0 | 0.826 | 49.59 | 11.75 | 2.25 |
-| ff_wcs_cold_3v6 | 0.832 | 49.62 | 13.95 | 2.21 |
-| ff_wcs_hot_3v0 | 0.831 | 49.47 | 13.83 | 1.06 |
-| ff_wcs_hot_3v6 | 0.837 | 49.54 | 15.85 | 2.17 |
-| ff_bcs_cold_3v0 | 1.235 | 49.47 | 15.91 | 1.37 |
-| ff_bcs_cold_3v6 | 1.247 | 49.51 | 18.76 | 1.34 |
-| ff_bcs_hot_3v0 | 1.229 | 49.33 | 18.78 | 1.15 |
-| ff_bcs_zero_3v6 | 1.248 | 49.49 | 19.21 | 1.33 |
-| ss_wcs_zero_3v0 | 0.824 | 49.54 | 12.02 | 2.26 |
+| ss_wcs_cold_3v6 | 0.829 | 49.60 | 13.57 | 2.23 |
+| ss_wcs_hot_3v0 | 0.826 | 49.44 | 13.79 | 1.03 |
+| ss_wcs_hot_3v6 | 0.832 | 49.50 | 15.56 | 2.19 |
+| ss_bcs_cold_3v0 | 1.227 | 49.44 | 15.71 | 1.41 |
+| ss_bcs_cold_3v6 | 1.238 | 49.49 | 18.34 | 1.36 |
+| ss_bcs_hot_3v0 | 1.220 | 49.28 | 18.77 | 0.95 |
+| ss_bcs_hot_3v6 | 1.231 | 49.35 | 21.21 | 1.54 |
+| ff_wcs_cold_3v0 | 0.826 | 49.59 | 11.84 | 2.25 |
+| ff_wcs_cold_3v6 | 0.833 | 49.62 | 14.03 | 2.21 |
+| ff_wcs_hot_3v0 | 0.831 | 49.48 | 13.80 | 1.06 |
+| ff_wcs_hot_3v6 | 0.837 | 49.54 | 15.79 | 2.17 |
+| ff_bcs_cold_3v0 | stopped; 1.234 | 49.46 | 16.01 | 1.38 |
+| ff_bcs_cold_3v6 | 1.245 | 49.52 | 18.79 | 1.34 |
+| ff_bcs_hot_3v0 | 1.228 | 49.33 | 18.73 | 1.15 |
+| ff_bcs_zero_3v6 | 1.246 | 49.49 | 19.26 | 1.33 |
+| ss_wcs_zero_3v0 | 0.825 | 49.53 | 11.99 | 2.26 |
 
-Every crossing meets the frequency, duty, supply current and start-up rows. The lowest frequency of the study is 0.824 MHz (ss_wcs_zero_3v0), above slow_cold's 0.822 MHz, so the lower end is still set at a corner of the rows. The highest is 1.248 MHz at ff_bcs_zero_3v6, above both of its neighbours at -40 degC (1.247 MHz) and 125 degC (fast_hot, 1.240 MHz), so the upper end lies inside the temperature range, as the bow predicts. The largest current is 21.24 uA (ss_bcs_hot_3v6). Before rhigh went in the study gave 0.805 to 1.225 MHz. Start-up falls into two groups, near 1 us and near 2.2 us. Where OUT's first rise after power-up crosses VDD/2 only after the 1 us supply ramp has ended, the osc bench counts it as the first edge and start-up ends one cycle earlier.
+At ff_bcs_cold_3v0 the run stopped at 5.61 us with "Timestep too small" (see Mismatch), so `make crossings` failed. The figures in its row are from the same deck run on its own with the load nudged to 1.00001 pF (a scratch run). With them every crossing meets the frequency, duty, supply current and start-up rows. The lowest frequency of the study is 0.825 MHz (ss_wcs_zero_3v0), above slow_cold's 0.822 MHz, so the lower end is still set at a corner of the rows. The highest is 1.246 MHz at ff_bcs_zero_3v6, above both of its neighbours at -40 degC (1.245 MHz) and 125 degC (fast_hot, 1.239 MHz), so the upper end lies inside the temperature range, as the bow predicts, 4 kHz under the 1.25 MHz design target. The largest current is 21.21 uA (ss_bcs_hot_3v6). Without rhigh the study gave 0.805 to 1.225 MHz. Start-up falls into two groups, near 1 us and near 2.2 us. Where OUT's first rise after power-up crosses VDD/2 only after the 1 us supply ramp has ended, the osc bench counts it as the first edge and start-up ends one cycle earlier.
 
 ## Halved input device
 
-A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` at the commit that put rhigh into R_T, beside the block's from the signoff run above.
+A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` at commit 7d1542e, beside the block's from the signoff run above.
 
 | Figure at tt | Block | Halved copy |
 |---|---|---|
-| Frequency | 1.0047 MHz | 0.9780 MHz |
+| Frequency | 1.0047 MHz | 0.9781 MHz |
 | Duty cycle | 49.50 % | 50.11 % |
-| Supply current | 15.42 uA | 15.28 uA |
+| Supply current | 15.41 uA | 15.26 uA |
 
 The trip point of `comparator_h` moves up by 40 mV (nersize, "The trip-point bench"), so the ramp charges further and the period grows by 2.7 %. The duty moves by only 0.61 %, because both half-periods run to the same raised threshold. The estimate of 0.16 % per 10 mV of offset in the plan ("nersize and its first block", "The oscillator") gives 0.64 %. So the duty_cycle row (45 to 55 %) cannot catch this fault on the schematic, and the matched-pair rule of `nersize check` catches it instead (the halved_input_rule fault).
 
@@ -170,10 +183,10 @@ The trip point of `comparator_h` moves up by 40 mV (nersize, "The trip-point ben
 
 | Design target | Worst figure on the schematic | |
 |---|---|---|
-| Frequency 0.8 to 1.25 MHz at every corner | 0.822 MHz (slow_cold) to 1.242 MHz (ff), and 1.248 MHz in the crossings study | met |
-| Supply current at most 20 uA | 18.26 uA (ff) at the row's five corners, 21.36 uA at fast_hot | met at the row's corners, missed by 1.36 uA at fast_hot |
-| Duty cycle 47 to 53 % | 49.40 % (fast_hot) to 49.56 % (slow_cold) | met |
+| Frequency 0.8 to 1.25 MHz at every corner | 0.822 MHz (slow_cold) to 1.241 MHz (ff), and 0.825 to 1.246 MHz in the crossings study | met |
+| Supply current at most 20 uA | 18.20 uA (ff) at the row's five corners, 21.34 uA at fast_hot | met at the row's corners, missed by 1.34 uA at fast_hot |
+| Duty cycle 47 to 53 % | 49.39 % (fast_hot) to 49.55 % (slow_cold) | met |
 | Start-up at most 5 us | 2.29 us (slow_cold) | met |
-| Supply change at most 1.5 % | 0.898 % (ff) | met |
-| sigma/mean of frequency at most 0.75 % | 0.412 % (40 samples), 0.415 % (200 samples) | met |
-| Temperature drift at most 3.0 % (stretch row) | 0.31 % (tt) | met |
+| Supply change at most 1.5 % | 0.893 % (ff) | met |
+| sigma/mean of frequency at most 0.75 % | 0.449 % (40 samples), 0.470 % and 0.480 % (200 samples) | met |
+| Temperature drift at most 1.0 % at tt, 1.5 % at ss and ff | 0.31 % (tt), 0.46 % (ss), 0.60 % (ff) | met |
