@@ -78,3 +78,11 @@ test rt-hand-block "the block's own R_T: eight rppd units and four rhigh units" 
 *
 rhigh_share_pct = 8.66
 *}
+
+test rt-hand-shorted "a unit with both ends on one net fails" -body {
+    rt_hand rt_hand_shorted.spice
+} -result {1 {error: XR2 has both ends on one net}}
+
+test rt-hand-no-length "a unit without its length fails" -body {
+    rt_hand rt_hand_no_length.spice
+} -result {1 {error: XR1 has no l}}

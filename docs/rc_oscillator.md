@@ -77,7 +77,7 @@ The worst supply change is 0.893 % at ff, against the 1.5 % design target and th
 
 Over temperature at tt the frequency is 1.0016 MHz at -40 degC, 1.0047 MHz at 27 degC and 1.0017 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row (the signoff run above).
 
-R_T's share of rhigh sets the drift. rppd's coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.93 % at -40 degC and +2.01 % at 125 degC. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 %). The share study (`make drift-share`) writes the timing sheet again in copies of the tree with 0, 2, 3, 4 and 5 rhigh units of 0.5u/2.05u (6.96 kOhm each at tt), gives the eight rppd units the length that holds R_T at 321.5 kOhm at tt, and runs the temperature bench at tt, ss and ff and the osc bench at the seven corners, on the schematic. The drift by hand is the frequency drift that R_T alone would give, from both kinds' tc1 and tc2 summed over the units and their ends (`blocks/rc_oscillator/study/rt_hand.tcl`, which `make timing-dc` also runs). The figures are from `make drift-share` at commit 7d1542e.
+R_T's share of rhigh sets the drift. rppd's coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.93 % at -40 degC and +2.01 % at 125 degC. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 %). The share study (`make drift-share`) writes the timing sheet again in copies of the tree with 0, 2, 3, 4 and 5 rhigh units of 0.5u/2.05u (6.96 kOhm each at tt), gives the eight rppd units the length that holds R_T at 321.5 kOhm at tt, and runs the temperature bench at tt, ss and ff and the osc bench at the seven corners, on the schematic. The drift by hand is the frequency drift that R_T alone would give, from both kinds' tc1 and tc2 summed over the units and their ends (`blocks/rc_oscillator/study/rt_hand.tcl`, which `make timing-dc` also runs). The figures are from one run of `make drift-share` on the tree of commit 7d1542e, with the target's loop of the next commit, which goes on past a failed run; only the summary's layout changed after that run.
 
 | rhigh units | Share of R_T | rppd unit | Drift by hand | Drift at tt | at ss | at ff |
 |---|---|---|---|---|---|---|
