@@ -19,6 +19,7 @@ match ramp_resistor {
     xtiming.xr1 xtiming.xr2 xtiming.xr3 xtiming.xr4
     xtiming.xr5 xtiming.xr6 xtiming.xr7 xtiming.xr8
 }
+match ramp_rhigh    {xtiming.xr27 xtiming.xr28 xtiming.xr29 xtiming.xr30}
 match divider {
     xtiming.xr9  xtiming.xr10 xtiming.xr11 xtiming.xr12 xtiming.xr13 xtiming.xr14
     xtiming.xr15 xtiming.xr16 xtiming.xr17 xtiming.xr18 xtiming.xr19 xtiming.xr20

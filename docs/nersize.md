@@ -28,7 +28,7 @@ saturate cmp_h_load    -trip xcmp_h -output high {xcmp_h.xm7}
 
 A device that the netlist does not hold, a matched group that mixes device kinds, a `saturate` group that names a resistor, and a `-trip` that names a device rather than a comparator instance are all errors. A group name is used once, whether for `match` or for `saturate`. The limits file is converted by Python's tomllib and read with tcllib's json package. A limits file, netlist or bench that names a kit other than ihp-sg13g2 is refused.
 
-In the block's file, every input pair, mirror and tail of the two comparators is listed under `saturate` at its own comparator's trip point, and each comparator's second-stage current source (XM7) is judged with that comparator's output high, because that is the state in which it carries the stage's current. The bias cell does not see the ramp, so its devices are judged at the trip point of `comparator_h`. The matched groups are the input pairs and mirrors, the bias mirror and resistor, the latch halves, the rppd units of R_T and the units of the divider, and the divider's three capacitors.
+In the block's file, every input pair, mirror and tail of the two comparators is listed under `saturate` at its own comparator's trip point, and each comparator's second-stage current source (XM7) is judged with that comparator's output high, because that is the state in which it carries the stage's current. The bias cell does not see the ramp, so its devices are judged at the trip point of `comparator_h`. The matched groups are the input pairs and mirrors, the bias mirror and resistor, the latch halves, the rppd units and the rhigh units of R_T, the units of the divider, and the divider's three capacitors.
 
 ## Running the check
 
