@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc drift-share halved offset-parts signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc drift-share halved offset-parts layout-mutants signoff clean
 
 all: netlist layout
 
@@ -41,11 +41,19 @@ build/netlist/%.spice: $(BLOCK)/schematic/%.sch | kit
 # The block's netlist holds every sheet below it, so any sheet or symbol of the hierarchy remakes it.
 build/netlist/rc_oscillator.spice: $(wildcard $(BLOCK)/schematic/*.sch $(BLOCK)/schematic/*.sym)
 
-build/layout/%.gds: $(BLOCK)/layout/%.tcl $(wildcard $(BLOCK)/layout/lib/*.tcl) nersize/lib/netlist.tcl build/netlist/%.spice | kit
+# The layout library and the netlist reader come in as Tcl packages, so every
+# file of either remakes every GDS.
+LAYOUT_LIBRARY := layout/pkgIndex.tcl $(wildcard layout/lib/*.tcl) nersize/pkgIndex.tcl nersize/lib/netlist.tcl
+
+build/layout/%.gds: $(BLOCK)/layout/%.tcl $(LAYOUT_LIBRARY) build/netlist/%.spice | kit
 	@mkdir -p build/layout
-	cd build/layout && NETLIST=../netlist/$*.spice CELL=$* \
+	cd build/layout && TCLLIBPATH="$(CURDIR)/layout $(CURDIR)/nersize" NETLIST=../netlist/$*.spice CELL=$* \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "error: $@ was not written, see build/layout/$*.magic.log" >&2; exit 1; }
+
+# The layout library's tests against the survivors of its mutant draw; a study, not a test
+layout-mutants: setup build/netlist/comparator_h.spice
+	python3 tools/layout_mutants.py
 
 # Sizing rules of the block, fresh, at every corner of the limits file
 rules: setup netlist

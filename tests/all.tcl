@@ -10,6 +10,7 @@ configure -testdir $tests -singleproc 1 -verbose {start pass error}
 
 source [file join $tests decks.tcl]
 source [file join $tests lone.tcl]
+source [file join $tests magic_stubs.tcl]
 
 foreach file [lsort [glob -directory $tests *.test]] {
     source $file

@@ -1,6 +1,7 @@
 # SPICE netlist reader
 
 package require Tcl 8.6
+package provide nersize::netlist 0.1
 
 namespace eval ::nersize::netlist {
     namespace export read parse instances own_multipliers ideal_elements

@@ -1,7 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-foreach library [lsort [glob -directory [file join $here lib] *.tcl]] {
-    source $library
-}
+package require layout
+
 set devices [layout::start $env(CELL) $env(NETLIST)]
 
 # rows, bottom up

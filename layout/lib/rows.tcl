@@ -56,8 +56,8 @@ proc layout::matched_row {name kind rail devices first second} {
     set used_a 0
     set used_b 0
     set order {}
-    set position 0
-    while {$left_a > 0 || $left_b > 0} {
+    set total [expr {$left_a + $left_b}]
+    for {set position 0} {$position < $total} {incr position} {
         set want [expr {($position % 4 == 0 || $position % 4 == 3) ? "a" : "b"}]
         if {$want eq "a" && $left_a == 0} {set want b}
         if {$want eq "b" && $left_b == 0} {set want a}
@@ -70,7 +70,6 @@ proc layout::matched_row {name kind rail devices first second} {
             incr used_b
             incr left_b -1
         }
-        incr position
     }
     set slots [list [dummy_slot ${name}_dummy_west [lindex $order 0] $rail]]
     lappend slots {*}$order

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. .. .. .. nersize lib netlist.tcl]
+package require nersize::netlist
 
 namespace eval layout {}
 

@@ -21,11 +21,17 @@ proc layout::draw_rows {rows} {
     return $spines
 }
 
+proc layout::warn {text} {
+    puts stderr "warning: $text"
+}
+
+# A port without metal stops the cell; an internal net only loses its label.
 proc layout::label_nets {rows spines ports internal} {
     foreach net [concat $ports $internal] {
         set spot [label_spot $rows $spines $net]
         if {$spot eq ""} {
-            puts stderr "no metal to label $net on"
+            if {$net in $ports} {error "no metal to label port $net on"}
+            warn "no metal to label $net on"
             continue
         }
         lassign $spot layer x y

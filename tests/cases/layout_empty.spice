@@ -1,0 +1,3 @@
+* subcircuit with no transistors
+.subckt cell A B
+.ends

@@ -24,6 +24,7 @@ make test       # set-up, netlists and the project's own tests
 | `make drift-share` | the temperature drift at tt, ss and ff and the frequency at the seven corners, for 0, 2, 3, 4 and 5 rhigh units in R_T |
 | `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
 | `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
+| `make layout-mutants` | the layout library's tests on copies holding each survivor of its mutant draw |
 
 Each command installs the Debian packages it needs (`tools/setup`, as root) and builds what it uses into `build/`. The EDA tools (xschem, Magic, Netgen, ngspice, KLayout) and the IHP SG13G2 kit under `PDK_ROOT`, which the machine sets, come with the machine image. The Makefile always uses `PDK=ihp-sg13g2`, whatever the shell sets, and refuses any other kit. No file in HOME is read.
 
@@ -37,6 +38,7 @@ The project needs the `signoff` command (`signoff help`). It runs the kit's DRC 
 |---|---|
 | `blocks/rc_oscillator/` | schematics and symbols (xschem), layout scripts (Magic Tcl), benches (ngspice), studies in `study/` |
 | `nersize/` | the sizing tool |
+| `layout/` | the layout library that every cell's Magic script loads as a Tcl package (see `docs/layout.md`) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest cases, with inputs in `tests/cases/` and `tests/fixtures/` |
 | `docs/`, `doc/` | design notes and the review tables |

@@ -64,5 +64,5 @@ The threshold sum agrees with the 200-sample runs of the extracted cells (2.33 a
 
 ## Layout
 
-Each cell is drawn by a Magic script (`blocks/rc_oscillator/layout/`) that reads every device's W, L and ng from the exported netlist and places each finger as its own device from the kit's generator. The input pair and the mirror load each sit in a row of their own, interleaved A B B A with a dummy at each end, and every row is inside a closed tap ring (p+ to VSS for NMOS, n+ in NWell to VDD for PMOS). Nets run on a Metal2 track each within a row and on Metal3 between rows.
+Each cell is drawn by a Magic script (`blocks/rc_oscillator/layout/`) that reads every device's W, L and ng from the exported netlist and places each finger as its own device from the kit's generator. The input pair and the mirror load each sit in a row of their own, interleaved A B B A with a dummy at each end, and every row is inside a closed tap ring (p+ to VSS for NMOS, n+ in NWell to VDD for PMOS). Nets run on a Metal2 track each within a row and on Metal3 between rows. The rows, rings, tracks and labels come from the layout library (`docs/layout.md`).
 
