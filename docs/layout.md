@@ -65,3 +65,9 @@ with `$PWD` the project's root in `TCLLIBPATH`. `draw_cell` returns the stacked 
 ## Tests
 
 `tests/layout.test`, `tests/layout_rows.test` and `tests/layout_shapes.test` load the package into a child interpreter in which Magic's commands (`box`, `paint`, `label`, `port`, `select`, `load`, `cellname`, `gds` and the kit's generator calls) are stubs that record each call (`tests/magic_stubs.tcl`). The row tests replace the kit's finger with a fake one of active 0.9 + L by W + 0.6 um, so every expected coordinate was worked out by hand from the spacing values above. The cases cover finger widths, plain and matched rows with dummies (two and four fingers each, unequal counts in both orders), row planning, stacking of like and unlike kinds, spine placement and spacing, stubs and tracks, spines with their vias, label spots, ports and rails, both ring kinds, the reading of a finger's boxes from stubbed Magic shapes, finger placement, a whole cell and the GDS write. What the stubs cannot show is whether the kit's generator and Magic paint what the plan asks for. That is judged by DRC, LVS and extraction in `signoff run` on the built cells.
+
+`make layout-mutants` (`tools/layout_mutants.py`) applies each of the 14 survivors of the library's mutant draw with seed 20261225 to a copy of the tree and runs these three files on it. At 349259c all 14 fail at least one case. One of them (`$left_b == 1` in `matched_row`) used to loop forever, so `matched_row` now takes exactly as many steps as the two devices have fingers.
+
+## The move into a package
+
+The library used to sit in the block's `layout/lib/` folder and reach the netlist reader by a relative path. Moving it changed no drawn shape. `signoff run` on a clone of b8b1d41 (before) and the clean-clone CI run of 349259c (after) give the same areas (865.6 and 1539.1 um2) and wiring capacitances (51.08 and 64.19 fF) for comparator_h and comparator_l. The GDS layers of both cells are equal under an XOR in KLayout. comparator_h's extracted netlist is equal byte for byte. comparator_l's holds the same devices, resistors and capacitors and the same capacitance on every net, but Magic numbers the fragments of a few nets differently. Two `signoff extract` runs on the same GDS of b8b1d41 differ in the same way, so the numbering comes from Magic's extraction and not from the move.
