@@ -83,6 +83,7 @@ def main():
         sys.exit("error: the layout tests fail on the unchanged copy\n" + output)
 
     alive = []
+    broken = []
     for index, (path, line, original, mutant) in enumerate(SURVIVORS, 1):
         folder = work / f"mutant{index:02d}"
         copy_tree(folder)
@@ -91,13 +92,21 @@ def main():
         failed = sorted({word for row in output.splitlines()
                          if row.startswith("==== ") and row.endswith(" FAILED")
                          for word in [row.split()[1]]})
+        # a copy that stops without a failed case is no kill
+        if code != 0 and not failed:
+            broken.append(f"{Path(path).name}:{line}")
+            print(f"{Path(path).name}:{line}  error   the tests stopped without a failed case\n{output}")
+            continue
         verdict = "killed" if code != 0 else "alive"
         print(f"{Path(path).name}:{line}  {verdict:6}  {', '.join(failed)}")
         if code == 0:
             alive.append(f"{Path(path).name}:{line}")
-    print(f"{len(SURVIVORS) - len(alive)} of {len(SURVIVORS)} killed")
+    killed = len(SURVIVORS) - len(alive) - len(broken)
+    print(f"{killed} of {len(SURVIVORS)} killed")
     if alive:
         print("alive: " + " ".join(alive))
+    if broken:
+        sys.exit("error: undecided: " + " ".join(broken))
 
 
 if __name__ == "__main__":
