@@ -13,8 +13,7 @@ m1 = s.nmos('M1', 220, -120, '1u', '4u')
 m2 = s.nmos('M2', 20, -120, '4u', '4u', ng=4, flip=1)
 m3 = s.pmos('M3', 20, -320, '2u', '4u', flip=1)
 m4 = s.pmos('M4', 220, -320, '2u', '4u')
-m5 = s.pmos('M5', -420, -220, '0.3u', '40u')
-m6 = s.pmos('M6', -420, -320, '0.3u', '40u')
+m5 = s.pmos('M5', -420, -320, '0.3u', '80u')
 m7 = s.nmos('M7', -420, -60, '4u', '4u')
 m8 = s.nmos('M8', -220, -140, '1u', '1u')
 rs = [s.rppd('R%d' % (k + 1), 0, -30 + 80 * k, '0.5u', '84u') for k in range(5)]
@@ -23,19 +22,17 @@ c1 = s.cmim('C1', 360, -100, '18u', '18u')
 # rails
 s.wire((-560, VDD), (-400, VDD), (0, VDD), (240, VDD))
 s.wire((-560, VSS), (-400, VSS), (-200, VSS), (0, VSS), (240, VSS), (360, VSS))
-s.wire(m6['S'], (-400, VDD))
+s.wire(m5['S'], (-400, VDD))
 s.wire(m3['S'], (0, VDD))
 s.wire(m4['S'], (240, VDD))
 
 # start-up branch
-s.wire(m6['D'], m5['S'])
 s.wire(m5['D'], (-400, -140), m7['D'])
 s.wire(m7['S'], (-400, VSS))
 s.wire((-400, -140), m8['G'])
 s.wire(m8['D'], (-200, -220), (0, -220))
 s.wire(m8['S'], (-200, VSS))
-s.wire(m6['G'], (-480, -320), (-480, -220), (-480, -140), (-480, -60), m7['G'])
-s.wire(m5['G'], (-480, -220))
+s.wire(m5['G'], (-480, -320), (-480, -140), (-480, -60), m7['G'])
 s.wire((-480, -140), (-520, -140))
 
 # mirror and diode on x
@@ -61,7 +58,6 @@ s.wire(c1['c1'], (360, VSS))
 
 # net names
 s.lab((-520, -140), 'VBN', 'l')
-s.lab((-400, -270), 'p', 'l')
 s.lab((-300, -140), 'st', kind='lab_wire')
 s.lab((-100, -220), 'x', kind='lab_wire')
 s.lab((0, -75), 's', 'l')
@@ -69,7 +65,7 @@ for k in range(4):
     s.lab((0, 10 + 80 * k), 'r%d' % (k + 1), 'l')
 s.lab((420, -190), 'VBN', kind='lab_wire')
 # bulks
-for m in (m6, m5, m4):
+for m in (m5, m4):
     s.lab(m['B'], 'VDD', 'r')
 s.lab(m3['B'], 'VDD', 'l')
 for m in (m7, m8, m1):
