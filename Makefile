@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings period timing-dc drift-share halved offset-parts layout-mutants signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants signoff clean
 
 all: netlist layout
 
@@ -67,6 +67,8 @@ test: setup netlist
 bench-pool: setup
 	tclsh tools/bench_pool.tcl
 
+SEVEN := tt,ss,ff,sf,fs,slow_cold,fast_hot
+
 # The osc bench at the crossings of the ranges and at 0 degC on the schematic; a study, not part of CI
 SLOW_CROSSINGS := ss_wcs_cold_3v6,ss_wcs_hot_3v0,ss_wcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6
 FAST_CROSSINGS := ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6,ff_bcs_cold_3v0,ff_bcs_cold_3v6,ff_bcs_hot_3v0
@@ -76,6 +78,30 @@ crossings: setup netlist
 	signoff sim $(BLOCK)/study/study.toml osc --schematic --samples 0 \
 	  --corner $(SLOW_CROSSINGS),$(FAST_CROSSINGS),$(ZERO_CROSSINGS) --out build/crossings
 	cat build/crossings/spec/values.csv
+
+# The bias cell alone leaving its zero-current state, from an .ic at the seven corners and the
+# crossings and on 1 us and 100 us supply ramps, each case also on a copy without the start-up
+# device XM8. A study, not part of CI; a failed run leaves its case without figures, which fails it.
+STARTUP_CORNERS := $(SEVEN),$(SLOW_CROSSINGS),$(FAST_CROSSINGS),$(ZERO_CROSSINGS)
+
+startup: setup netlist
+	rm -rf build/startup
+	mkdir -p build/startup/no_xm8
+	git ls-files -z | xargs -0 cp --parents -t build/startup/no_xm8
+	patch -s -d build/startup/no_xm8 -p1 <$(BLOCK)/study/no_startup_device.patch
+	$(MAKE) --no-print-directory -C build/startup/no_xm8 netlist >build/startup/no_xm8/netlist.out
+	grep -q '^XM5 ' build/startup/no_xm8/build/netlist/bias.spice
+	! grep -q '^XM8 ' build/startup/no_xm8/build/netlist/bias.spice
+	-signoff sim $(BLOCK)/study/study.toml bias_ic --schematic --samples 0 \
+	  --corner $(STARTUP_CORNERS) --out build/startup/with_ic >build/startup/with_ic.out 2>&1
+	-signoff sim $(BLOCK)/study/study.toml bias_ramp --schematic --samples 0 \
+	  --corner slow_cold,fast_hot --at ramp_us=1,100 --out build/startup/with_ramp >build/startup/with_ramp.out 2>&1
+	-cd build/startup/no_xm8 && signoff sim $(BLOCK)/study/study.toml bias_ic --schematic --samples 0 \
+	  --corner $(STARTUP_CORNERS) --out build/ic >../without_ic.out 2>&1
+	-cd build/startup/no_xm8 && signoff sim $(BLOCK)/study/study.toml bias_ramp --schematic --samples 0 \
+	  --corner slow_cold,fast_hot --at ramp_us=1,100 --out build/ramp >../without_ramp.out 2>&1
+	tclsh $(BLOCK)/study/startup.tcl $(STARTUP_CORNERS) build/startup/with_ic.out build/startup/with_ramp.out \
+	  build/startup/without_ic.out build/startup/without_ramp.out
 
 # Loop delays, ramp turning points and ramp duty at tt, for the hand check of the period
 period: setup netlist
@@ -98,7 +124,6 @@ timing-dc: setup netlist
 # Each share is a copy of the tree with the timing sheet written again; its drift at tt, ss and
 # ff and its frequency at the seven corners of the limits file, on the schematic. A study, not part of CI.
 SHARES := 0:78.85u 2:75.43u 3:73.72u 4:72u 5:70.29u
-SEVEN := tt,ss,ff,sf,fs,slow_cold,fast_hot
 
 drift-share: setup
 	rm -rf build/drift_share
