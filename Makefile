@@ -14,7 +14,7 @@ SHEETS := $(CELLS) bias timing logic rc_oscillator
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants signoff clean
+.PHONY: all setup kit netlist layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
 
 all: netlist layout
 
@@ -160,6 +160,14 @@ halved: setup
 	grep -q '^XM1 .* w=10u l=2u ng=2 ' build/halved/pair.txt
 	grep -q '^XM2 .* w=5u l=2u ng=2 ' build/halved/pair.txt
 	cd build/halved && signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 0
+
+# The single bias pull-up against the stacked pair it replaced, on copies of the tree; a study, not part of CI.
+# Make's shell has no pipefail, so the study's status goes through a file to get past tee.
+convergence: setup
+	rm -rf build/convergence
+	mkdir -p build/convergence
+	{ tclsh $(BLOCK)/study/convergence.tcl 2>&1; echo $$? >build/convergence/status; } | tee build/convergence/study.out
+	@test "$$(cat build/convergence/status)" = 0
 
 signoff: setup all
 	signoff run signoff/rc_oscillator.toml
