@@ -62,6 +62,7 @@ rules: setup netlist
 test: setup netlist
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory rules
+	$(MAKE) --no-print-directory startup
 
 # Pool speedup and cached rerun on 16 short decks; a benchmark, not a test
 bench-pool: setup
@@ -81,7 +82,7 @@ crossings: setup netlist
 
 # The bias cell alone leaving its zero-current state, from an .ic at the seven corners and the
 # crossings and on 1 us and 100 us supply ramps, each case also on a copy without the start-up
-# device XM8. A study, not part of CI; a failed run leaves its case without figures, which fails it.
+# device XM8. Short enough to run in the tests; a failed run leaves its case without figures, which fails it.
 STARTUP_CORNERS := $(SEVEN),$(SLOW_CROSSINGS),$(FAST_CROSSINGS),$(ZERO_CROSSINGS)
 
 startup: setup netlist

@@ -13,12 +13,13 @@ make signoff    # set-up, netlists, layouts and the whole sign-off run
 make test       # set-up, netlists and the project's own tests
 ```
 
-`make test` ends with `make rules`, the sizing rules of the block (`nersize check`). A few targets are studies, run by hand and not part of the tests or CI:
+`make test` ends with `make rules`, the sizing rules of the block (`nersize check`), and `make startup`, the bias cell's start-up cases. A few targets are studies, run by hand and not part of the tests or CI:
 
 | Target | Runs |
 |---|---|
 | `make bench-pool` | the speedup of nersize's run pool |
 | `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges and at two points at 0 degC |
+| `make convergence` | `nersize check` on resized trees, the recorded stops and nudged osc runs, on the tree and on the tree with the old stacked start-up |
 | `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
 | `make timing-dc` | R_T, the divider and its tap ratios at DC at tt, and R_T by hand from the kit's figures |
 | `make drift-share` | the temperature drift at tt, ss and ff and the frequency at the seven corners, for 0, 2, 3, 4 and 5 rhigh units in R_T |
