@@ -21,11 +21,25 @@ Every device is an sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh or cap_cmim, and ever
 
 ## Bias
 
-The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Their loop delay is about a tenth of the period, so the bias current must not follow the supply. A resistor from VDD into that diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row, so we use a beta multiplier instead. Its diode XM1 is a 1u/4u device at 0.5 uA, which has the current density of the comparators' reference and so gives nearly the same VBN at half the current. XM2 is four such fingers with 216 kOhm of rppd (five 84 um units) in its source, and the PMOS mirror XM3 and XM4 closes the loop. A DC sweep of the bias cell alone at tt (a scratch deck, not committed) gave VBN = 0.783 V and 1.15 uA for the whole cell at 3.3 V, and VBN moved by 2.3 mV from 3.0 to 3.6 V.
+The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Their loop delay is about a tenth of the period, so the bias current must not follow the supply. A resistor from VDD into that diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row, so we use a beta multiplier instead. Its diode XM1 is a 1u/4u device at 0.5 uA, which has the current density of the comparators' reference and so gives nearly the same VBN at half the current. XM2 is four such fingers with 216 kOhm of rppd (five 84 um units) in its source, and the PMOS mirror XM3 and XM4 closes the loop. The op of the start-up study's .ic deck (below) gives VBN = 0.7835 V and 1.144 uA for the whole cell at tt and 3.3 V. A DC sweep of the cell with its earlier two-device pull-up (a scratch deck, not committed) moved VBN by 2.3 mV from 3.0 to 3.6 V.
 
-A beta multiplier also has a state with no current at all. The start-up branch leaves it: XM5 and XM6, two 0.3u/40u PMOS in series, pull the node `st` up weakly, and XM8 then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. The pull-up gates sit on VBN rather than on VSS, so their current falls once the bias runs. XC1 (0.49 pF) decouples VBN from the comparators' edges.
+A beta multiplier also has a state with no current at all. The start-up branch leaves it. XM5, one 0.3u/80u PMOS from VDD, pulls the node `st` up weakly, and XM8 (1u/1u) then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. XM5's gate sits on VBN rather than on VSS, so its current falls once the bias runs. At the normal point the branch carries 0.196 uA at tt (0.147 uA at slow_cold, 0.220 uA at fast_hot), 17 % of the cell's 1.144 uA, with `st` at 9 mV and XM8 below 0.1 nA. XC1 (0.49 pF) decouples VBN from the comparators' edges.
 
-On the supply ramp the node `p` between XM6 and XM5 swings to -7.3 V at 0.29 us before it settles at 2.92 V. This shows in the osc bench at tt without mismatch and in a deck with the bias cell alone (scratch decks, not committed). The only paths out of `p` are the channels of two devices that are off at that point and their junctions to a well at VDD, so we read it as an answer of the models for a node that nothing holds, not as the circuit, but we have not found the term that drives it. The start-up is not harmed. A start-up branch without the middle node would remove the question, and we leave that to the next redraw of the bias cell.
+The pull-up was first two 0.3u/40u PMOS in series. Both were on at the normal point, so their inner node `p` was held, yet a review run found it near +1240 V in the last Newton iterate before the crossing's stop below while every other node stayed within 0.2 V of its accepted value. Runs of the block then stopped with "Timestep too small" on small changes (the crossing ff_bcs_cold_3v0, the temperature bench with three rhigh units, and trip decks on trees with a resized comparator), and ngspice named a bias node because those come first in its list. We did not find the model term that runs away, and in scratch runs at review gear integration, gmin and itl4 did not mend it. The single device has no inner node and draws the same current. With it the frequency, duty and supply current at tt moved by at most 0.05 %, and start-up by 4 ns (1.756 to 1.752 us). The convergence study below compares the two trees.
+
+### Start-up
+
+`make startup`, the last step of `make test`, runs the bias cell on its own from its zero-current state and checks that it reaches the normal point (final VBN within 1 % of the op's) in every case. The .ic deck (`blocks/rc_oscillator/study/bias_ic.sp`) starts a 20 us transient with VBN at VSS and `x` at VDD, at the seven corners of the limits file and the 16 crossings. The ramp deck (`bias_ramp.sp`) ramps the supply from 0 V in 1 us and in 100 us at slow_cold and fast_hot, and gives the supply at which VBN first passes 90 % of its final value. Every case is also run on a copy without XM8 (`no_startup_device.patch`), to show that the case can fail.
+
+| Case | With XM8 | Without XM8 |
+|---|---|---|
+| .ic at the seven corners and 16 crossings | every case reaches the normal point (VBN 0.675 V at ff_wcs_hot_3v0 to 0.876 V at ss_bcs_cold_3v6) | every case stays at VBN below 2 mV |
+| 1 us ramp at slow_cold | starts, VBN at 90 % with the supply at 2.53 V | ends at 0.414 V, stuck |
+| 100 us ramp at slow_cold | starts at 1.05 V | ends at 0.415 V, stuck |
+| 1 us ramp at fast_hot | starts at 3.6 V, 0.71 us after the ramp | starts at 3.6 V, 0.73 us after the ramp |
+| 100 us ramp at fast_hot | starts at 0.92 V | starts at 1.84 V |
+
+Without XM8 every .ic case stays below 2 mV of VBN, and both slow_cold ramps end near 0.41 V with a few pA in the cell, so these cases show the start-up at work. At fast_hot both ramps start without XM8 too, by leakage, so they show nothing about the start-up. The figures are from `make startup` on a clone of commit f779b9e.
 
 ## Timing cell
 
@@ -45,17 +59,17 @@ The latch starts in a defined state because C_T is empty at power-up. While `ram
 
 The osc bench (`blocks/rc_oscillator/benches/osc.sp`) ramps VDD from 0 in 1 us, runs to 11 us with a 1 pF load on OUT and counts edges of OUT at VDD/2 from the end of the ramp. Frequency and duty are taken over the whole cycles from the third rising edge on, and the supply current is the mean over the same cycles. Start-up runs from the end of the ramp to the second rising edge, which ends the first full cycle. A run whose transient stops early, whose output does not toggle four times, or which leaves fewer than two whole cycles prints no figures and exits non-zero. The time step is held at 0.5 ns (see below). With a 5 ns step an earlier latch flipped back within one step after a reset edge.
 
-The table gives the figures of `signoff run signoff/rc_oscillator.toml` on the schematic netlist, run on the tree of commit 7d1542e, which made R_T's rhigh part four units. The binding rows hold supply current, duty cycle and start-up at the five corners at 3.3 V and 27 degC, and frequency at all seven. slow_cold and fast_hot feed the extremes rows, which are stretch rows.
+The table gives the figures of `signoff run signoff/rc_oscillator.toml` on the schematic netlist, run on a clone of commit f779b9e, which holds the single-device start-up pull-up. The binding rows hold supply current, duty cycle and start-up at the five corners at 3.3 V and 27 degC, and frequency at all seven. slow_cold and fast_hot feed the extremes rows, which are stretch rows.
 
 | Figure | tt | ss | ff | sf | fs | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Frequency (MHz) | 1.0047 | 0.8295 | 1.2409 | 1.0049 | 1.0045 | 0.8222 | 1.2389 |
-| Duty cycle (%) | 49.50 | 49.54 | 49.44 | 49.49 | 49.50 | 49.55 | 49.39 |
-| Supply current (uA) | 15.41 | 13.24 | 18.20 | 15.51 | 15.35 | 11.62 | 21.34 |
-| Start-up (us) | 1.76 | 2.22 | 1.34 | 1.76 | 1.75 | 2.29 | 1.84 |
+| Frequency (MHz) | 1.0046 | 0.8295 | 1.2409 | 1.0046 | 1.0044 | 0.8221 | 1.2388 |
+| Duty cycle (%) | 49.50 | 49.54 | 49.44 | 49.50 | 49.50 | 49.56 | 49.40 |
+| Supply current (uA) | 15.42 | 13.20 | 18.23 | 15.50 | 15.35 | 11.55 | 21.32 |
+| Start-up (us) | 1.75 | 2.22 | 1.34 | 1.75 | 1.75 | 2.28 | 1.77 |
 | Extra latch edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VH at decision (mV) | -1.2 | -1.0 | -1.4 | -1.2 | -1.2 | -0.8 | 0.1 |
-| VL at decision (mV) | -2.2 | -1.9 | -2.7 | -2.2 | -2.2 | -1.5 | -2.5 |
+| VH at decision (mV) | -1.2 | -1.1 | -1.4 | -1.2 | -1.2 | -0.8 | -0.1 |
+| VL at decision (mV) | -2.2 | -1.9 | -2.7 | -2.2 | -2.2 | -1.5 | -2.6 |
 
 rhigh's sheet resistance spreads further over the passive corners than rppd's (1020 to 1700 Ohm/sq against 234 to 286 Ohm/sq), so its share widens the frequency range: without rhigh the seven corners span 0.837 to 1.223 MHz, and with it 0.822 to 1.241 MHz (the share study below).
 
@@ -65,17 +79,17 @@ The supply bench (`blocks/rc_oscillator/benches/supply.sp`) runs the osc bench's
 
 | Corner | 3.0 V (MHz) | 3.3 V (MHz) | 3.6 V (MHz) | Supply change |
 |---|---|---|---|---|
-| tt | 1.0001 | 1.0047 | 1.0089 | 0.878 % |
-| ss | 0.8259 | 0.8295 | 0.8328 | 0.839 % |
-| ff | 1.2352 | 1.2409 | 1.2463 | 0.893 % |
-| sf | 1.0002 | 1.0049 | 1.0088 | 0.857 % |
-| fs | 0.9998 | 1.0045 | 1.0085 | 0.867 % |
+| tt | 1.0001 | 1.0046 | 1.0088 | 0.867 % |
+| ss | 0.8259 | 0.8295 | 0.8328 | 0.829 % |
+| ff | 1.2353 | 1.2409 | 1.2462 | 0.881 % |
+| sf | 1.0003 | 1.0046 | 1.0089 | 0.862 % |
+| fs | 0.9998 | 1.0044 | 1.0085 | 0.865 % |
 
-The worst supply change is 0.893 % at ff, against the 1.5 % design target and the 2 % row. The frequency rises with the supply because the loop delays shrink. The period bench (see Period and duty by hand) run at tt with `--at vdd=3.0,3.6` gives 67.1 ns of loop delay at 3.0 V and 61.8 ns at 3.6 V, while the ramp's time constant moves by only 0.12 %.
+The worst supply change is 0.881 % at ff, against the 1.5 % design target and the 2 % row. The frequency rises with the supply because the loop delays shrink. The period bench (see Period and duty by hand) run at tt with `--at vdd=3.0,3.6` gives 67.1 ns of loop delay at 3.0 V and 61.8 ns at 3.6 V, while the ramp's time constant moves by only 0.12 %.
 
 ## Temperature and the rhigh share
 
-Over temperature at tt the frequency is 1.0016 MHz at -40 degC, 1.0047 MHz at 27 degC and 1.0017 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row (the signoff run above).
+Over temperature at tt the frequency is 1.0015 MHz at -40 degC, 1.0046 MHz at 27 degC and 1.0016 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row (the signoff run above). The same bench at ss and ff (`signoff sim signoff/rc_oscillator.toml temperature --corner ss,ff --schematic --samples 0` on the same clone) gives 0.47 % and 0.59 %. The share study below ran before the start-up change.
 
 R_T's share of rhigh sets the drift. rppd's coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.93 % at -40 degC and +2.01 % at 125 degC. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 %). The share study (`make drift-share`) writes the timing sheet again in copies of the tree with 0, 2, 3, 4 and 5 rhigh units of 0.5u/2.05u (6.96 kOhm each at tt), gives the eight rppd units the length that holds R_T at 321.5 kOhm at tt, and runs the temperature bench at tt, ss and ff and the osc bench at the seven corners, on the schematic. The drift by hand is the frequency drift that R_T alone would give, from both kinds' tc1 and tc2 summed over the units and their ends (`blocks/rc_oscillator/study/rt_hand.tcl`, which `make timing-dc` also runs). The figures are from one run of `make drift-share` on the tree of commit 7d1542e, with the target's loop of the next commit, which goes on past a failed run; only the summary's layout changed after that run.
 
@@ -109,15 +123,33 @@ The frequency_mismatch row takes 40 fixed seeds at tt. The sigma of 40 samples i
 
 | Figure | 40 samples (signoff run) | 200 samples | Design target |
 |---|---|---|---|
-| sigma/mean of frequency | 0.449 % | 0.470 %, 0.480 % with `--seed 2` (mean 1.0007 MHz each), each over all 200 runs | 0.75 % |
+| sigma/mean of frequency | 0.558 % | 0.469 % over 199 runs (mean 1.0007 MHz), 0.482 % with `--seed 2` over all 200 (mean 1.0003 MHz) | 0.75 % |
 | comparator_h offset sigma | 2.06 mV | 2.33 mV | 4 mV |
 | comparator_l offset sigma | 1.95 mV | 2.19 mV | 4 mV |
 
-The frequency figures are from the signoff run above and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, on the tree of commit 7d1542e. With one 8.5 um rhigh unit the two draws gave 0.430 % and 0.446 % over 199 runs each, and with no rhigh 0.415 % and 0.422 % over all 200. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its part adds about 0.1 % in quadrature. Four short units hold the same area as the one long unit. The step from 0.44 to 0.475 % between the two drawings, two draws each, is 1.7 times the standard error of that difference, and we have not separated it further. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 comparator runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
+The frequency figures are from the signoff run above and from `signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 200` with and without `--seed 2`, on a clone of commit f779b9e. One run of the default draw stopped (see below), so signoff printed no sigma for it, and the 0.469 % is the sigma over the other 199 runs, read from their logs. The kit draws each instance's mismatch in netlist order, so removing one start-up device gave every later device a new draw, and these samples are not the ones that the earlier drawings used. The 40-sample figure rose from 0.449 % to 0.558 %, which is within the 22 % spread of a 40-sample sigma, while both 200-sample figures stayed where they were. Before the start-up change, with four rhigh units, the two 200-sample draws gave 0.470 % and 0.480 % over all 200 runs each. With one 8.5 um rhigh unit the two draws gave 0.430 % and 0.446 % over 199 runs each, and with no rhigh 0.415 % and 0.422 % over all 200. rhigh draws 5 % of sheet-resistance mismatch in the kit against 1.5 % for rppd, so its part adds about 0.1 % in quadrature. Four short units hold the same area as the one long unit. The step from 0.44 to 0.475 % between the two drawings, two draws each, is 1.7 times the standard error of that difference, and we have not separated it further. The comparator figures come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200` at the commit that added them, and the comparators have not changed since. All 200 comparator runs finished. A second draw of 200 samples for the comparators (`--seed 2`) gave 2.52 mV and 2.10 mV. So the 200-sample offset of `comparator_h` is 13 to 22 % above its 40-sample figure, and a comparator sized to the 40 samples alone would have less margin than it appears to. Both draws leave both comparators well under the 4 mV target. The parts of each offset are given in the comparators' notes.
 
 With a 1 ns step the osc command stopped one run of 200 (sample 188, at 8.33 us) with "Timestep too small". With `set ngdebug` ngspice reported that the solution had gone to NaN, so a model evaluation failed rather than the circuit, and the KLU solver lost a different sample in the same way. This is why every oscillator bench holds the step at 0.5 ns.
 
-With rhigh in R_T the 0.5 ns step no longer saves every run. With one 8.5 um unit, in each of the two frequency draws one run stopped with "Timestep too small" (sample 68 at 7.19 us, sample 20177 at 10.70 us), and with `set ngdebug` sample 68 again showed the solution at NaN. Each run finished when it was repeated on its own with a 0.4 ns step, and sample 68 also with a 0.3 ns step, with gear integration, with KLU and with reltol = 1e-4, at 1.0107 MHz each time within 0.02 %. With four units all 400 runs of the two draws finished, but two runs without mismatch stopped in the same way: the temperature bench of the three-unit share at ff at -40 degC (3.56 us), and the crossing ff_bcs_cold_3v0 of the chosen design (5.61 us, see Crossings). Each stop is repeatable, and in each ngspice names a node of the bias cell (`vbn`, `xbias.s`). In scratch runs of that crossing with the load nudged by 1 to 64 parts in 100,000, none of 64 runs stopped, and with the four rhigh units swapped for rppd units of the same resistance one of 64 stopped (at 3.59 us). So the stops do not need rhigh, and we have not found which model evaluation fails, since any change to the run moves the failure. A rate near one run in a hundred at that corner, and one in two hundred at tt with mismatch, is what these runs show. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect such runs and report them.
+With rhigh in R_T the 0.5 ns step no longer saves every run. With one 8.5 um unit, in each of the two frequency draws one run stopped with "Timestep too small" (sample 68 at 7.19 us, sample 20177 at 10.70 us), and with `set ngdebug` sample 68 again showed the solution at NaN. Each run finished when it was repeated on its own with a 0.4 ns step, and sample 68 also with a 0.3 ns step, with gear integration, with KLU and with reltol = 1e-4, at 1.0107 MHz each time within 0.02 %. With four units and the two-device start-up pull-up, all 400 runs of the two draws finished, but two runs without mismatch stopped in the same way and repeatably, the temperature bench of the three-unit share at ff at -40 degC (3.56 us) and the crossing ff_bcs_cold_3v0 (5.61 us). Both named a node of the bias cell, and both run to the end with the single pull-up (see Convergence).
+
+With the single pull-up, one run of the default 200-sample draw still stopped, sample 153 at 2.25 us, naming `xdut.vbn`. With `set ngdebug` ngspice again reports the node at NaN. It stops every time as drawn, and it finished with a 0.4 ns step (1.0040 MHz), with gear integration (1.0042 MHz), with reltol = 1e-4 (1.0040 MHz) and with the load at 1.00001 pF (1.0040 MHz), each a scratch run of its deck. So a model evaluation that returns NaN at rare points remains, at about one run in two hundred with mismatch at tt, and we have not found which device gives it. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect such runs and report them.
+
+## Convergence
+
+`make convergence` (`blocks/rc_oscillator/study/convergence.tcl`, a study outside CI) compares the tree with the tree before the start-up change, which is the same copy with `stacked_startup.patch` applied. On both it runs `nersize check` on eight resized trees (each comparator matched group with both devices' W scaled by 0.7 and by 1.3), the two recorded stops, and the osc bench at ff_bcs_cold_3v0 and at tt with the 1 pF load nudged in 100 fixed steps of 10 ppm, at ngspice's default tolerances and with reltol = 1e-4. A stop in `nersize check` is read from its count of failed runs, because it exits 1 for a broken rule too. The study passes when the tree runs every resized tree and both recorded stops, while the baseline still stops on both recorded stops and on at least one resized tree. The nudge rates are printed and not judged.
+
+| Case | Tree | Baseline |
+|---|---|---|
+| cmp_h_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | 4 and 4 of 28 trip decks stop |
+| cmp_h_mirror at 0.7 (4.2u) and at 1.3 (7.8u) | runs, runs | 4 stop, runs |
+| cmp_l_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | 2 stop, runs |
+| cmp_l_mirror at 0.7 (7u) and at 1.3 (13u) | runs, runs | 2 stop, runs |
+| osc at ff_bcs_cold_3v0 | runs, 1.2343 MHz | stops at 5.612 us on `xdut.xbias.s` |
+| temperature at ff with three rhigh units | runs, 1.18 % drift | stops at 3.560 us on `xdut.vbn` |
+| osc at ff_bcs_cold_3v0 and at tt, 100 nudged loads each, default and reltol = 1e-4 | 0 of 100 stop in each of the four sets | 0 of 100 stop in each of the four sets |
+
+On the tree every resized tree's `nersize check` finishes, with the least margin at 345 mV (xcmp_l.xm3 at fast_hot, with comparator_l's mirror at 1.3) and at 360 mV or more on the others. The baseline stops on five of the eight. In the stopped trip deck that we opened (comparator_l's pair at 0.7, at sf), gmin and source stepping failed and the op printed NaN for every figure. The nudged loads stop on neither tree, so they cannot tell the two apart, and the study judges only the resized trees and the recorded stops. The figures are from one run of `make convergence` on the circuits of commit f779b9e. The mismatch stop of Mismatch above shows that a rare NaN in a model evaluation remains with the single pull-up.
 
 ## Period and duty by hand
 
@@ -140,42 +172,42 @@ The period bench (`blocks/rc_oscillator/study/period.sp`, `make period`) measure
 
 The hand period is 4.5 % short, within the 10 % we allow. Most of the difference is capacitance on `ramp` beyond C_T. The bench also fits the ramp's time constant between 0.4 and 0.6 VDD, away from both decisions, and gets 638.4 ns, 3.6 % above R_T C_T. That is about 69 fF more, which is the size of the two input gates on `ramp` (20 um2 each). With 638.4 ns in the hand formula the period is 980.8 ns, 1.4 % short, and we did not separate that rest further. It may come from the input pair's Miller capacitance near each threshold.
 
-Duty is measured a second way from the ramp itself. The ramp rises for 494.9 ns between its floor and its next peak and falls for 500.4 ns, which gives 49.73 %. The driver's edges give 49.72 % and the osc bench reads 49.50 % at OUT. So OUT's high time is 2.2 ns shorter than the driver's, which is the difference between the output buffer's and the driver's delays on the two edges. We did not measure the buffer's edges on their own. A swapped edge would read 50.27 % from the ramp and 50.50 % at OUT, well apart from both figures. The figures in this section are from `make period` and `make timing-dc` at commit 7d1542e.
+Duty is measured a second way from the ramp itself. The ramp rises for 494.9 ns between its floor and its next peak and falls for 500.4 ns, which gives 49.73 %. The driver's edges give 49.72 % and the osc bench reads 49.50 % at OUT. So OUT's high time is 2.2 ns shorter than the driver's, which is the difference between the output buffer's and the driver's delays on the two edges. We did not measure the buffer's edges on their own. A swapped edge would read 50.27 % from the ramp and 50.50 % at OUT, well apart from both figures. The figures in this section are from `make period` and `make timing-dc` at commit 7d1542e. Run again on a clone of commit f779b9e, after the start-up change, `make period` gives a period of 995.4 ns, loop delays of 26.9 and 37.5 ns and a fitted time constant of 638.3 ns, so the hand check stands as it is.
 
 ## Crossings
 
-The rows' corners hold the process and the passives at the same end. The crossings study runs the osc bench on the schematic at the other combinations of ss or ff transistors, wcs or bcs resistors and capacitors, -40 or 125 degC and 3.0 or 3.6 V. It is run once, outside CI, with `make crossings`, which calls `signoff sim` on `blocks/rc_oscillator/study/study.toml`. That file adds these corners to the block's configuration and nothing else, so the rows and limits are the specification's. slow_cold and fast_hot are the remaining two combinations and are in the table above. Since R_T holds rhigh, the frequency bows over temperature with its peak near room temperature, so the study also runs the fastest and slowest ends at 0 degC (ff_bcs_zero_3v6 and ss_wcs_zero_3v0), 16 corners in all. The figures are from `make crossings` at commit 7d1542e.
+The rows' corners hold the process and the passives at the same end. The crossings study runs the osc bench on the schematic at the other combinations of ss or ff transistors, wcs or bcs resistors and capacitors, -40 or 125 degC and 3.0 or 3.6 V. It is run once, outside CI, with `make crossings`, which calls `signoff sim` on `blocks/rc_oscillator/study/study.toml`. That file adds these corners to the block's configuration and nothing else, so the rows and limits are the specification's. slow_cold and fast_hot are the remaining two combinations and are in the table above. Since R_T holds rhigh, the frequency bows over temperature with its peak near room temperature, so the study also runs the fastest and slowest ends at 0 degC (ff_bcs_zero_3v6 and ss_wcs_zero_3v0), 16 corners in all. The figures are from `make crossings` on a clone of commit f779b9e.
 
 | Crossing | Frequency (MHz) | Duty (%) | Supply current (uA) | Start-up (us) |
 |---|---|---|---|---|
-| ss_wcs_cold_3v6 | 0.829 | 49.60 | 13.57 | 2.23 |
-| ss_wcs_hot_3v0 | 0.826 | 49.44 | 13.79 | 1.03 |
-| ss_wcs_hot_3v6 | 0.832 | 49.50 | 15.56 | 2.19 |
-| ss_bcs_cold_3v0 | 1.227 | 49.44 | 15.71 | 1.41 |
-| ss_bcs_cold_3v6 | 1.238 | 49.49 | 18.34 | 1.36 |
-| ss_bcs_hot_3v0 | 1.220 | 49.28 | 18.77 | 0.95 |
-| ss_bcs_hot_3v6 | 1.231 | 49.35 | 21.21 | 1.54 |
-| ff_wcs_cold_3v0 | 0.826 | 49.59 | 11.84 | 2.25 |
-| ff_wcs_cold_3v6 | 0.833 | 49.62 | 14.03 | 2.21 |
-| ff_wcs_hot_3v0 | 0.831 | 49.48 | 13.80 | 1.06 |
-| ff_wcs_hot_3v6 | 0.837 | 49.54 | 15.79 | 2.17 |
-| ff_bcs_cold_3v0 | stopped; 1.234 | 49.46 | 16.01 | 1.38 |
-| ff_bcs_cold_3v6 | 1.245 | 49.52 | 18.79 | 1.34 |
-| ff_bcs_hot_3v0 | 1.228 | 49.33 | 18.73 | 1.15 |
-| ff_bcs_zero_3v6 | 1.246 | 49.49 | 19.26 | 1.33 |
-| ss_wcs_zero_3v0 | 0.825 | 49.53 | 11.99 | 2.26 |
+| ss_wcs_cold_3v6 | 0.829 | 49.60 | 13.49 | 2.23 |
+| ss_wcs_hot_3v0 | 0.825 | 49.45 | 13.85 | 2.21 |
+| ss_wcs_hot_3v6 | 0.832 | 49.50 | 15.64 | 2.18 |
+| ss_bcs_cold_3v0 | 1.227 | 49.44 | 15.70 | 1.40 |
+| ss_bcs_cold_3v6 | 1.239 | 49.49 | 18.31 | 1.36 |
+| ss_bcs_hot_3v0 | 1.219 | 49.28 | 18.86 | 1.36 |
+| ss_bcs_hot_3v6 | 1.231 | 49.36 | 21.18 | 1.33 |
+| ff_wcs_cold_3v0 | 0.826 | 49.59 | 11.77 | 2.25 |
+| ff_wcs_cold_3v6 | 0.833 | 49.62 | 13.95 | 2.21 |
+| ff_wcs_hot_3v0 | 0.831 | 49.49 | 13.87 | 2.18 |
+| ff_wcs_hot_3v6 | 0.837 | 49.54 | 15.78 | 2.15 |
+| ff_bcs_cold_3v0 | 1.234 | 49.46 | 16.01 | 1.37 |
+| ff_bcs_cold_3v6 | 1.245 | 49.51 | 18.72 | 1.34 |
+| ff_bcs_hot_3v0 | 1.228 | 49.32 | 18.88 | 0.59 |
+| ff_bcs_zero_3v6 | 1.246 | 49.49 | 19.15 | 1.33 |
+| ss_wcs_zero_3v0 | 0.825 | 49.53 | 11.98 | 2.26 |
 
-At ff_bcs_cold_3v0 the run stopped at 5.61 us with "Timestep too small" (see Mismatch), so `make crossings` failed. The figures in its row are from the same deck run on its own with the load nudged to 1.00001 pF (a scratch run). With them every crossing meets the frequency, duty, supply current and start-up rows. The lowest frequency of the study is 0.825 MHz (ss_wcs_zero_3v0), above slow_cold's 0.822 MHz, so the lower end is still set at a corner of the rows. The highest is 1.246 MHz at ff_bcs_zero_3v6, above both of its neighbours at -40 degC (1.245 MHz) and 125 degC (fast_hot, 1.239 MHz), so the upper end lies inside the temperature range, as the bow predicts, 4 kHz under the 1.25 MHz design target. The largest current is 21.21 uA (ss_bcs_hot_3v6). Without rhigh the study gave 0.805 to 1.225 MHz. Start-up falls into two groups, near 1 us and near 2.2 us. Where OUT's first rise after power-up crosses VDD/2 only after the 1 us supply ramp has ended, the osc bench counts it as the first edge and start-up ends one cycle earlier.
+Every crossing runs to the end and meets the frequency, duty, supply current and start-up rows. Before the start-up pull-up became one device, ff_bcs_cold_3v0 stopped at 5.61 us with "Timestep too small" every time (see Convergence). The lowest frequency of the study is 0.8247 MHz (ss_wcs_zero_3v0), above slow_cold's 0.822 MHz, so the lower end is still set at a corner of the rows. The highest is 1.246 MHz at ff_bcs_zero_3v6, above both of its neighbours at -40 degC (1.245 MHz) and 125 degC (fast_hot, 1.239 MHz), so the upper end lies inside the temperature range, as the bow predicts, 4 kHz under the 1.25 MHz design target. The largest current is 21.18 uA (ss_bcs_hot_3v6). Without rhigh the study gave 0.805 to 1.225 MHz. Start-up falls into groups about one cycle apart (0.6 us, 1.3 to 1.4 us and 2.2 us), because C_T charges during the 1 us supply ramp and the osc bench counts only the edges of OUT that follow the ramp's end. Where the first half-cycle ends just after the ramp, as at ff_bcs_hot_3v0 (OUT rises at 1.054 us and falls at 1.122 us), that short pulse counts as the first edge and start-up ends one cycle earlier.
 
 ## Halved input device
 
-A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` at commit 7d1542e, beside the block's from the signoff run above.
+A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` on a clone of commit f779b9e, beside the block's from the signoff run above.
 
 | Figure at tt | Block | Halved copy |
 |---|---|---|
-| Frequency | 1.0047 MHz | 0.9781 MHz |
+| Frequency | 1.0046 MHz | 0.9779 MHz |
 | Duty cycle | 49.50 % | 50.11 % |
-| Supply current | 15.41 uA | 15.26 uA |
+| Supply current | 15.42 uA | 15.28 uA |
 
 The trip point of `comparator_h` moves up by 40 mV (nersize, "The trip-point bench"), so the ramp charges further and the period grows by 2.7 %. The duty moves by only 0.61 %, because both half-periods run to the same raised threshold. The estimate of 0.16 % per 10 mV of offset in the plan ("nersize and its first block", "The oscillator") gives 0.64 %. So the duty_cycle row (45 to 55 %) cannot catch this fault on the schematic, and the matched-pair rule of `nersize check` catches it instead (the halved_input_rule fault).
 
@@ -184,9 +216,9 @@ The trip point of `comparator_h` moves up by 40 mV (nersize, "The trip-point ben
 | Design target | Worst figure on the schematic | |
 |---|---|---|
 | Frequency 0.8 to 1.25 MHz at every corner | 0.822 MHz (slow_cold) to 1.241 MHz (ff), and 0.825 to 1.246 MHz in the crossings study | met |
-| Supply current at most 20 uA | 18.20 uA (ff) at the row's five corners, 21.34 uA at fast_hot | met at the row's corners, missed by 1.34 uA at fast_hot |
-| Duty cycle 47 to 53 % | 49.39 % (fast_hot) to 49.55 % (slow_cold) | met |
-| Start-up at most 5 us | 2.29 us (slow_cold) | met |
-| Supply change at most 1.5 % | 0.893 % (ff) | met |
-| sigma/mean of frequency at most 0.75 % | 0.449 % (40 samples), 0.470 % and 0.480 % (200 samples) | met |
-| Temperature drift at most 1.0 % at tt, 1.5 % at ss and ff | 0.31 % (tt), 0.46 % (ss), 0.60 % (ff) | met |
+| Supply current at most 20 uA | 18.23 uA (ff) at the row's five corners, 21.32 uA at fast_hot | met at the row's corners, missed by 1.32 uA at fast_hot |
+| Duty cycle 47 to 53 % | 49.40 % (fast_hot) to 49.56 % (slow_cold) | met |
+| Start-up at most 5 us | 2.28 us (slow_cold) | met |
+| Supply change at most 1.5 % | 0.881 % (ff) | met |
+| sigma/mean of frequency at most 0.75 % | 0.558 % (40 samples), 0.469 % and 0.482 % (200 samples) | met |
+| Temperature drift at most 1.0 % at tt, 1.5 % at ss and ff | 0.31 % (tt), 0.47 % (ss), 0.59 % (ff) | met |

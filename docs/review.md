@@ -30,3 +30,4 @@ The second review added DR-12 to DR-14 and the third DR-15 to DR-19. DR-15 (for 
 | DR-17 | Two work items were several times the three-hour budget | The order of work in the plan, and this step holding the block's hierarchy with the osc bench only | Shown. The sweep benches, the 200-sample spread and the crossings came as a step of their own |
 | DR-18 | The two halved-input fault entries collided | The faults check of `signoff run`, with the entries `halved_input_rule` and `halved_comparator_input` | `halved_input_rule` is entered, with `command = "make rules"` and the matched-pair message in `says`. The duty entry comes with the layout (`faults:halved_comparator_input`) |
 | DR-19 | Hashing model files into every cache key throttled the pool | `make bench-pool`: speedup and cached ratio | Shown for the cache. Digests are kept in one store by path, size and time, and cached reruns took 0.031 to 0.038 of the first. Three runs gave speedups of 0.74, 0.83 and 0.89 times the core count, so the first missed the goal of 0.8 (docs/nersize.md) |
+| DR-34 | The inner node of the bias cell's stacked start-up pull-up made runs of the block stop on small changes | `make convergence` on the tree and on the tree with the stacked pull-up, `make startup` with and without XM8, and `make crossings` | Shown. The pull-up is one 0.3u/80u PMOS, every crossing finishes, and the convergence study's counts are in docs/rc_oscillator.md (Convergence) |
