@@ -133,7 +133,7 @@ With a 1 ns step the osc command stopped one run of 200 (sample 188, at 8.33 us)
 
 With rhigh in R_T the 0.5 ns step no longer saves every run. With one 8.5 um unit, in each of the two frequency draws one run stopped with "Timestep too small" (sample 68 at 7.19 us, sample 20177 at 10.70 us), and with `set ngdebug` sample 68 again showed the solution at NaN. Each run finished when it was repeated on its own with a 0.4 ns step, and sample 68 also with a 0.3 ns step, with gear integration, with KLU and with reltol = 1e-4, at 1.0107 MHz each time within 0.02 %. With four units and the two-device start-up pull-up, all 400 runs of the two draws finished, but two runs without mismatch stopped in the same way and repeatably, the temperature bench of the three-unit share at ff at -40 degC (3.56 us) and the crossing ff_bcs_cold_3v0 (5.61 us). Both named a node of the bias cell, and both run to the end with the single pull-up (see Convergence).
 
-With the single pull-up, one run of the default 200-sample draw still stopped, sample 153 at 2.25 us, naming `xdut.vbn`. With `set ngdebug` ngspice again reports the node at NaN. It stops every time as drawn, and it finished with a 0.4 ns step (1.0040 MHz), with gear integration (1.0042 MHz), with reltol = 1e-4 (1.0040 MHz) and with the load at 1.00001 pF (1.0040 MHz), each a scratch run of its deck. So a model evaluation that returns NaN at rare points remains, at about one run in two hundred with mismatch at tt, and we have not found which device gives it. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect such runs and report them.
+With the single pull-up, one run of the default 200-sample draw still stopped, sample 153 at 2.25 us, naming `xdut.vbn`. With `set ngdebug` ngspice again reports the node at NaN. It stopped again at the same time when its deck was repeated unchanged, and it finished with a 0.4 ns step (1.0040 MHz), with gear integration (1.0042 MHz), with reltol = 1e-4 (1.0040 MHz) and with the load at 1.00001 pF (1.0040 MHz), each a scratch run of its deck. So a model evaluation that returns NaN at rare points remains, at about one run in two hundred with mismatch at tt, and we have not found which device gives it. The sigma above is over the runs that finished. The 40 samples of the signoff run all finish, and nersize's own Monte Carlo must expect such runs and report them.
 
 ## Convergence
 
