@@ -4,18 +4,22 @@ package require json
 
 namespace eval ::nersize::limits {}
 
-proc ::nersize::limits::read {path} {
-    if {![file readable $path]} {error "limits file $path cannot be read"}
+# Any TOML file as a dict; what names it in the errors
+proc ::nersize::limits::toml {path what} {
+    if {![file readable $path]} {error "$what $path cannot be read"}
     set script {import json, sys, tomllib
 with open(sys.argv[1], "rb") as source:
     print(json.dumps(tomllib.load(source)))}
     if {[catch {exec python3 -c $script $path 2>@1} text]} {
         set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] \
             "child process exited abnormally"]
-        error "limits file $path cannot be read: [lindex $lines end]"
+        error "$what $path cannot be read: [lindex $lines end]"
     }
-    set data [::json::json2dict $text]
-    return [check $path $data]
+    return [::json::json2dict $text]
+}
+
+proc ::nersize::limits::read {path} {
+    return [check $path [toml $path "limits file"]]
 }
 
 proc ::nersize::limits::check {path data} {

@@ -38,11 +38,7 @@ proc ::convergence::say {text} {
 }
 
 proc ::convergence::read_file {path} {
-    if {![file readable $path]} {error "$path cannot be read"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::nersize::problem::read_text $path file
 }
 
 proc ::convergence::write_file {path text} {
@@ -320,11 +316,8 @@ proc ::convergence::temperature {side} {
 }
 
 proc ::convergence::corner {files name} {
-    set script {import json, sys, tomllib
-with open(sys.argv[1], "rb") as source:
-    print(json.dumps(tomllib.load(source)))}
     foreach file $files {
-        set data [::json::json2dict [exec python3 -c $script $file]]
+        set data [::nersize::limits::toml $file configuration]
         foreach corner [expr {[dict exists $data corner] ? [dict get $data corner] : {}}] {
             if {[dict get $corner name] eq $name} {return $corner}
         }
