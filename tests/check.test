@@ -17,7 +17,7 @@ test check-offset-steps "margins of comparator_h move smoothly for delvto of -5,
     foreach shift {-0.005 0 0.005} {
         set result [::nersize::check::run $check_problem -corners tt -groups {cmp_h_input cmp_h_sources} \
             -shifts [list xcmp_h.xm1 $shift] -job test-offset]
-        lappend steps [margins_of $result] [lindex [dict get $result trips {xcmp_h trip} tt] 0]
+        lappend steps [margins_of $result] [dict get $result trips {xcmp_h trip} tt trip_ramp_a]
     }
     lassign $steps low low_trip middle middle_trip high high_trip
     set faults {}

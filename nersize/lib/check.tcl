@@ -66,6 +66,18 @@ proc ::nersize::check::voltage {node} {
     return "v($node)"
 }
 
+# ngspice's transient op gives a state that is no DC solution of the circuit
+set ::nersize::check::refused {
+    {Transient op started} {an op converged only through the transient-op fallback}
+}
+
+# Ends of the final bracket at which a trip run reads its devices, and the
+# point of an output-high run
+proc ::nersize::check::ends {output} {
+    if {$output eq "high"} {return h}
+    return {a b}
+}
+
 # One trip-point deck: the devices of every group judged at this comparator and
 # output state, at one corner. shifts is a dict of device -> delvto in V.
 proc ::nersize::check::deck {problem trip output corner devices shifts} {
@@ -84,8 +96,14 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
     }
     lappend lines [netlist_text $problem] "" "* [dict get $problem top] at the top level" [top_body $problem] ""
 
+    set instances {}
+    foreach device $devices {
+        set model [dict get [::nersize::problem::device $problem $device] model]
+        lappend instances @n.$device.n$model
+    }
     lappend lines .control "set trip_output = $output_net" \
-        "set trip_drive = [expr {$output eq "high" ? 1 : 0}]"
+        "set trip_drive = [expr {$output eq "high" ? 1 : 0}]" \
+        "save all [join [lmap instance $instances {format {%s[vdss] %s[vds]} $instance $instance}]]"
     dict for {device shift} $shifts {
         set model [dict get [::nersize::problem::device $problem $device] model]
         lappend lines "alter @n.$device.n$model\[delvto\] = $shift"
@@ -93,26 +111,87 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
     lappend lines .endc ""
     lappend lines [join [lrange [split $bench_text \n] 1 end] \n]
 
-    # readout
-    lappend lines .control
-    set figures {trip_ramp trip_level}
-    set index 0
-    foreach device $devices {
-        incr index
-        set model [dict get [::nersize::problem::device $problem $device] model]
-        foreach terminal {d g s b} node [terminals $problem $device] {
-            lappend lines "let v${terminal}_$index = [voltage $node]"
-            lappend figures v${terminal}_$index
-        }
-        lappend lines "let vdss_$index = @n.$device.n$model\[vdss\]"
-        lappend lines "let vds_model_$index = @n.$device.n$model\[vds\]"
-        lappend figures vdss_$index vds_model_$index
+    # readout, from the sweep that ended the search or from the output-high op
+    set figures {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps}
+    if {$output eq "high"} {
+        lappend figures high_level
+        lappend lines .control {setplot $high_plot}
+    } else {
+        lappend lines .control {setplot $trip_plot}
     }
-    foreach figure [lrange $figures 2 end] {
+    set printed {}
+    foreach end [ends $output] {
+        # an op's vectors are scalars, which take no index
+        set at [dict get {a {[trip_a]} b {[trip_b]} h {}} $end]
+        set index 0
+        foreach device $devices instance $instances {
+            incr index
+            foreach terminal {d g s b} node [terminals $problem $device] {
+                set voltage [voltage $node]
+                if {$voltage ne "0"} {append voltage $at}
+                lappend lines "let v${terminal}_${index}_$end = $voltage"
+                lappend printed v${terminal}_${index}_$end
+            }
+            lappend lines "let vdss_${index}_$end = $instance\[vdss\]$at"
+            lappend lines "let vds_model_${index}_$end = $instance\[vds\]$at"
+            lappend printed vdss_${index}_$end vds_model_${index}_$end
+        }
+    }
+    foreach figure $printed {
         lappend lines "print $figure"
     }
     lappend lines .endc .end
-    return [list [join $lines \n]\n $figures]
+    return [list [join $lines \n]\n [concat $figures $printed]]
+}
+
+# Judges how a run's search ended, as an error that names the run. The two ends
+# of a trip run's final bracket must both lie within 0.45 to 0.55 of the supply
+# and within 0.02 of each other, and an output-high run must reach 0.9.
+proc ::nersize::check::ending {trip output corner figures} {
+    set run "$trip, output $output, at $corner"
+    if {$output eq "high"} {
+        set level [dict get $figures high_level]
+        if {$level < 0.9} {
+            error [format "%s: convergence error, the output reads %.3f of the supply 20 mV past the trip point, below 0.9" \
+                $run $level]
+        }
+        return
+    }
+    set level_a [dict get $figures trip_level_a]
+    set level_b [dict get $figures trip_level_b]
+    set step [expr {abs($level_a - $level_b)}]
+    foreach level [list $level_a $level_b] {
+        if {$level < 0.45 || $level > 0.55} {
+            error [format "%s: convergence error, the search ends at levels %.3f and %.3f of the supply, outside 0.45 to 0.55" \
+                $run $level_a $level_b]
+        }
+    }
+    if {$step > 0.02} {
+        error [format "%s: convergence error, the search ends at levels %.3f and %.3f of the supply, a step of %.3f over 0.02" \
+            $run $level_a $level_b $step]
+    }
+}
+
+# A device's margin at the end of the bracket where it is least, with that end's figures
+proc ::nersize::check::end_margin {model index output figures} {
+    set least {}
+    foreach end [ends $output] {
+        set drain [dict get $figures vd_${index}_$end]
+        set source [dict get $figures vs_${index}_$end]
+        set vdss [dict get $figures vdss_${index}_$end]
+        set margin [::nersize::rules::margin $model $drain $source $vdss]
+        set vds [::nersize::rules::drain_source $model $drain $source]
+        set model_vds [dict get $figures vds_model_${index}_$end]
+        # a wrong node shows as a V_DS that the model does not see
+        if {abs($vds - abs($model_vds)) > 1e-3} {
+            error "V_DS from the nodes is $vds V, the model's is $model_vds V"
+        }
+        if {$least eq "" || $margin < [dict get $least margin]} {
+            set least [dict create margin $margin end $end vdss $vdss \
+                terminals [lmap terminal {d g s b} {dict get $figures v${terminal}_${index}_$end}]]
+        }
+    }
+    return $least
 }
 
 # Plans, runs and judges the saturation margins. Options: -corners, -groups, -shifts, -job.
@@ -159,35 +238,41 @@ proc ::nersize::check::run {problem args} {
         foreach corner $corners {
             set name "$trip-$output-[dict get $corner name]"
             lassign [deck $problem $trip $output $corner $devices [dict get $options -shifts]] text figures
-            lappend runs [dict create name $name deck $text figures $figures]
+            lappend runs [dict create name $name deck $text figures $figures refuse $::nersize::check::refused]
             dict set plan $name [list $trip $output [dict get $corner name] $devices]
         }
     }
     set results [::nersize::pool::run [dict get $options -job] $runs]
 
-    # margins by group, device and corner
+    # endings first, then margins by group, device and corner
+    set errors {}
+    dict for {name entry} $plan {
+        lassign $entry trip output corner devices
+        if {[catch {ending $trip $output $corner [dict get $results $name]} message]} {
+            lappend errors $message
+        }
+    }
+    if {[llength $errors]} {
+        error "[dict get $options -job]: [llength $errors] of [llength $runs] runs did not converge\n[join $errors \n]"
+    }
     set margins {}
     set trips {}
     dict for {name entry} $plan {
         lassign $entry trip output corner devices
         set figures [dict get $results $name]
-        dict set trips [list $trip $output] $corner \
-            [list [dict get $figures trip_ramp] [dict get $figures trip_level]]
+        set point [dict create]
+        foreach key {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps high_level} {
+            if {[dict exists $figures $key]} {dict set point $key [dict get $figures $key]}
+        }
+        dict set trips [list $trip $output] $corner $point
         set index 0
         foreach device $devices {
             incr index
             set model [dict get [::nersize::problem::device $problem $device] model]
-            set drain [dict get $figures vd_$index]
-            set source [dict get $figures vs_$index]
-            set margin [::nersize::rules::margin $model $drain $source [dict get $figures vdss_$index]]
-            set vds [::nersize::rules::drain_source $model $drain $source]
-            # a wrong node shows as a V_DS that the model does not see
-            if {abs($vds - abs([dict get $figures vds_model_$index])) > 1e-3} {
-                error "$device at $corner: V_DS from the nodes is $vds V, the model's is [dict get $figures vds_model_$index] V"
+            if {[catch {end_margin $model $index $output $figures} least]} {
+                error "$device at $corner: $least"
             }
-            dict set margins [list $trip $output $device] $corner [dict create margin $margin \
-                terminals [lmap terminal {d g s b} {dict get $figures v${terminal}_$index}] \
-                vdss [dict get $figures vdss_$index]]
+            dict set margins [list $trip $output $device] $corner $least
         }
     }
 

@@ -115,10 +115,17 @@ proc ::nersize::pool::key {store text} {
 
 # Output reading
 
-proc ::nersize::pool::figures {deck output wanted} {
+# refuse is a list of pattern and reason pairs, each an error where a line of
+# the output contains the pattern.
+proc ::nersize::pool::figures {deck output wanted {refuse {}}} {
     foreach line [split $output \n] {
         if {[regexp -nocase {\merror\M} $line]} {
             error "$deck: ngspice reports '[string trim $line]'"
+        }
+        foreach {pattern reason} $refuse {
+            if {[string first $pattern $line] >= 0} {
+                error "$deck: $reason ('[string trim $line]')"
+            }
         }
     }
     set figures {}
@@ -136,6 +143,11 @@ proc ::nersize::pool::figures {deck output wanted} {
         dict set result $name [expr {double($value)}]
     }
     return $result
+}
+
+proc ::nersize::pool::refused {run} {
+    if {[dict exists $run refuse]} {return [dict get $run refuse]}
+    return {}
 }
 
 # Workers
@@ -181,7 +193,7 @@ proc ::nersize::pool::readable {state pipe} {
             set reason "ngspice failed: $message"
         }
         dict lappend pool errors "$deck: $reason, see $log"
-    } elseif {[catch {figures $deck $output [dict get $run figures]} figures]} {
+    } elseif {[catch {figures $deck $output [dict get $run figures] [refused $run]} figures]} {
         dict lappend pool errors $figures
     } else {
         dict set pool results $name $figures
@@ -245,6 +257,7 @@ proc ::nersize::pool::run {job runs args} {
         foreach key {name deck figures} {
             if {![dict exists $run $key]} {error "run without $key"}
         }
+        if {[llength [refused $run]] % 2} {error "run [dict get $run name]: refuse is not a list of pattern and reason pairs"}
         set name [dict get $run name]
         if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {error "run name '$name' is not a plain file name"}
         if {$name in $names} {error "run $name is planned twice"}
@@ -267,7 +280,11 @@ proc ::nersize::pool::run {job runs args} {
             set channel [open $output]
             set saved [read $channel]
             close $channel
-            dict set pool results $name [figures $output $saved [dict get $run figures]]
+            if {[catch {figures $output $saved [dict get $run figures] [refused $run]} figures]} {
+                dict lappend pool errors $figures
+            } else {
+                dict set pool results $name $figures
+            }
             progress $state
         } else {
             dict lappend pool queue $run

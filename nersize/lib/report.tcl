@@ -67,12 +67,24 @@ proc ::nersize::report::check {folder problem result verdict} {
     }
     lappend md ""
 
-    lappend md "## Trip points" "" "Ramp voltage in V at each comparator's trip point, with its output as a fraction of the supply." ""
+    lappend md "## Trip points" "" "Ramp voltage in V at each comparator's trip point, with its output as a fraction\
+        of the supply at the two ends of the search's final bracket." ""
     lappend md "| Comparator | [join $corners { | }] |" "|---|[string repeat ---:| [llength $corners]]"
     dict for {key points} [dict get $result trips] {
         lassign $key trip output
         if {$output ne "trip"} continue
-        lappend md "| $trip | [join [lmap name $corners {format "%.4f (%.2f)" {*}[dict get $points $name]}] { | }] |"
+        lappend md "| $trip | [join [lmap name $corners {
+            set point [dict get $points $name]
+            format "%.4f (%.3f, %.3f)" [dict get $point trip_ramp_a] [dict get $point trip_level_a] [dict get $point trip_level_b]
+        }] { | }] |"
+    }
+    lappend md ""
+    lappend md "Output as a fraction of the supply with the ramp 20 mV past the trip point, at least 0.9." ""
+    lappend md "| Comparator | [join $corners { | }] |" "|---|[string repeat ---:| [llength $corners]]"
+    dict for {key points} [dict get $result trips] {
+        lassign $key trip output
+        if {$output ne "high"} continue
+        lappend md "| $trip | [join [lmap name $corners {format %.3f [dict get $points $name high_level]}] { | }] |"
     }
     lappend md ""
 
