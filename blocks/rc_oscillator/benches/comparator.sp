@@ -15,7 +15,8 @@ vrefh refh 0 {vdd*2/3}
 vrefl refl 0 {vdd/3}
 
 * The ramp is written relative to each reference, so it crosses it at 300 ns (up for
-* comparator_h, down for comparator_l) and at 800 ns, at 1.5 V/us.
+* comparator_h, down for comparator_l) and at 800 ns, at 1.5 V/us. That lies between the
+* oscillator's own slopes at the thresholds at slow_cold and at tt, and matches neither.
 vramph ramph refh dc 0 pwl(0 -0.3 100n -0.3 500n 0.3 600n 0.3 1000n -0.3)
 vrampl rampl refl dc 0 pwl(0 0.3 100n 0.3 500n -0.3 600n -0.3 1000n 0.3)
 

@@ -41,5 +41,5 @@ The project needs the `signoff` command (`signoff help`). It runs the kit's DRC 
 | `nersize/` | the sizing tool |
 | `layout/` | the layout library that every cell's Magic script loads as a Tcl package (see `docs/layout.md`) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `tests/` | tcltest cases, with inputs in `tests/cases/` and `tests/fixtures/` |
-| `docs/`, `doc/` | design notes and the review tables |
+| `tests/` | tcltest cases (`*.test`, run by `all.tcl`), the project's own inputs in `tests/cases/` (the second review's scripts in `tests/cases/plan_review/`) and the planted fault patches in `tests/faults/` |
+| `docs/`, `doc/` | design notes, and the design review findings in `doc/design_review.rst` |

@@ -35,7 +35,7 @@ Only one edge of each output times the oscillator, the rising one, which ends a 
 
 ## Figures
 
-The comparator bench (`blocks/rc_oscillator/benches/comparator.sp`) biases both cells from a 1 uA diode, finds each trip point with a DC sweep of the ramp around its threshold, and then ramps through each threshold at 1.5 V/us, the ramp slope near the thresholds in the oscillator. The delays are from the ramp crossing the threshold to OUT crossing VDD/2, with 10 fF on OUT. The current is the mean over the 1.1 us transient.
+The comparator bench (`blocks/rc_oscillator/benches/comparator.sp`) biases both cells from a 1 uA diode, finds each trip point with a DC sweep of the ramp around its threshold, and then ramps through each threshold at 1.5 V/us. That is not the oscillator's slope at any one corner. It lies between the slopes at tt and at slow_cold, the slowest corner. By hand the ramp's slope at either threshold is VDD / (3 R_T C_T), 1.78 V/us at tt and 1.32 V/us at slow_cold (R_T 360.0 kOhm and C_T 2.108 pF at wcs and -40 degC). The period study's driver levels and fitted time constant, which include the comparators' input gates on `ramp`, give 1.72 and 1.27 V/us (`signoff sim blocks/rc_oscillator/study/study.toml period --corner tt,ss,slow_cold --schematic --samples 0` at commit 4ea5738). The bench's ramp is therefore about 13 % slower than the oscillator's at tt and about 18 % faster than at slow_cold. The delays are from the ramp crossing the threshold to OUT crossing VDD/2, with 10 fF on OUT. The current is the mean over the 1.1 us transient.
 
 The table gives the figures of the extracted layouts (parasitics "rc") from `signoff run signoff/rc_oscillator.toml` at the commit that added this table. The offsets are sigmas of mismatch samples at tt, and the other figures are the range over the seven corners of the specification. The 40-sample offsets are the rows' own. The 200-sample ones come from `signoff sim signoff/rc_oscillator.toml comparator --corner tt --samples 200`, once with the default seeds and once with `--seed 2`. The sigma of 40 samples is itself uncertain by about 22 %, and for `comparator_h` both draws of 200 read 13 to 22 % above it.
 

@@ -38,13 +38,15 @@ Matched groups are judged from the netlist alone, before any run starts, so a gr
 
 ## The trip-point bench
 
-An oscillator has no operating point, so the rules are judged in a DC bench that breaks the loop at `ramp`. nersize writes one deck for each comparator, output state and corner. Each deck has the corner's model sections, temperature and supply, then the block's netlist, and then the body of the top subcircuit placed at the top level, so that `ramp` can be driven from outside. It then sets the control variables `trip_output` (the net on the comparator's OUT port) and `trip_drive`, and applies any `delvto` shifts with `alter`. The bench (`blocks/rc_oscillator/benches/trip.sp`) follows, and nersize's readout comes last.
+An oscillator has no operating point, so the rules are judged in a DC bench that breaks the loop at `ramp`. nersize writes one deck for each comparator, output state and corner. Each deck has the corner's model sections, temperature and supply, then the block's netlist, and then the body of the top subcircuit placed at the top level, so that `ramp` can be driven from outside. It then sets the control variables `trip_output` (the net on the comparator's OUT port) and `trip_drive`, saves every node with the `vdss` and `vds` of each judged device, and applies any `delvto` shifts with `alter`. The bench (`blocks/rc_oscillator/benches/trip.sp`) follows, and nersize's readout comes last.
 
-The bench bisects the ramp voltage until the comparator's output sits at mid-rail. It runs 14 steps on one source and then 26 on a second source in series, because a vector printed into a control variable keeps only six digits. A fixed ramp voltage would not do, because a few millivolts of offset rail the first stage and flip its margins. With the output high, the ramp is moved 20 mV past the trip point on the side that raises the output, and the bench stops with an error if the output is then below 90 % of the supply. The bench also stops with an error if the output does not cross mid-rail anywhere between 0 V and VDD.
+The bench first solves the block with the ramp at 0 V and at VDD, and stops with an error unless the output lies on opposite sides of mid-rail there. It then sweeps the ramp with `dc`, starting from the end where the output is high. The first sweep has 1000 steps over the whole range, and every later one has 2000 steps. Each later sweep starts at the last point of the sweep before whose output lies within 5 % of the supply from the high rail, and it ends just past that sweep's first point below mid-rail. The sweeps stop once the output steps by no more than 0.002 of the supply across the last bracket, or after six sweeps. The two points of that bracket are the trip point's ends a (output above mid-rail) and b (below). A fixed ramp voltage would not do, because a few millivolts of offset rail the first stage and flip its margins.
 
-In the last microvolts of the search, op can find two solutions for one ramp voltage. At slow_cold, `set` read 0.08 V on one and 1.69 V on the other, and the first-stage output differed by 6 mV. So the output is read where the last step leaves it, and the report gives its level beside each trip point. In the run below the level was 0.50 or 0.51 of the supply everywhere except `comparator_l` at slow_cold (0.56), and in a copy of the tree with the `halved_input_rule` patch applied it read 0.03 and 0.04 for `comparator_l` at slow_cold and ss. In that copy the trip point of `comparator_h` moved from 2.1998 V to 2.2396 V at tt, an offset of 40 mV from the halved device.
+We use dc sweeps rather than a bisection of separate `op` runs because of the latch. Each `op` starts afresh, and near the trip point the comparator's output sits at mid-rail on one of the latch's inputs while the other input is low. A fresh solve there often failed gmin and source stepping, and ngspice then fell back to its transient op, whose final state is no DC solution. At slow_cold one such state of `comparator_l` had VL 23 uV low and `qb` a few millivolts off its rail, and the old bisection ended on it. In a scratch copy of that deck we solved twelve ramp voltages 10 nV apart near the trip point. Five of them needed the fallback, and with the logic cell taken out all twelve converged by gmin stepping. A dc sweep starts each point from the one before, so the search follows one branch of the circuit from a point where the judged output is high and holds the latch in one state, and it never solves afresh near mid-rail. Tighter tolerances did not help, because reltol of 1e-5, or itl1 raised to 2000, still left 5 of the 12 solves on the fallback. The sweep also does away with a limit of the bisection. A value passed through a control variable keeps only six digits, so the bisection's bracket had been set by that rounding rather than by its 40 halvings. Now every point is read from the sweep's own vectors, and `alter` takes full-precision vectors.
 
-The readout prints each device's four node voltages and PSP's `vdss` and `vds`. The margin is V_DS from the node voltages minus |vdss|. A V_DS that differs from the model's own by more than 1 mV is an error, because it means that a node was mapped wrongly.
+A search counts only if it is a DC solution throughout. A run whose output contains ngspice's "Transient op started" fails, and nersize gives no margin from it. Both ends of a trip run's final bracket must lie within 0.45 to 0.55 of the supply and within 0.02 of each other. Any other ending is a convergence error that names the comparator, output state and corner. With the output high, the ramp is moved 20 mV past end a, further toward the start of the search, and solved afresh, and the output must then reach at least 0.9 of the supply. Neither the band nor the step applies to those runs. `tests/trip.test` holds these judgements just inside and just past each edge, and runs the bench on two stand-in circuits. Three hv inverters in a row end within the band. A CMOS Schmitt trigger, which is bistable near its threshold, stops the search with an error.
+
+The readout takes each device's four node voltages and PSP's `vdss` and `vds` at both ends a and b (at the single point for an output-high run). The margin at a corner is the lesser of the two ends. It is V_DS from the node voltages minus abs(vdss). A V_DS that differs from the model's own by more than 1 mV is an error, because it means that a node was mapped wrongly.
 
 ## Runs and the cache
 
@@ -64,7 +66,7 @@ The goal is a speedup of at least 0.8 times the core count and a cached rerun un
 
 ## An example report
 
-This excerpt of `build/nersize/check/report.md` is from `make rules` at commit 4d20f78, with margins in mV. It shows the rows of `comparator_h` and the least margin of the block, that of the NMOS mirror of `comparator_l` at fast_hot, and then the trip points, each with the output level as a fraction of the supply. In that run every one of the 18 devices passed and every one of the 12 matched groups was equal.
+This excerpt of `build/nersize/check/report.md` is from `make rules` at commit 6f422cc, with margins in mV. It shows the rows of `comparator_h` and the least margin of the block, that of the NMOS mirror of `comparator_l` at fast_hot. In that run every one of the 18 devices passed and every one of the 12 matched groups was equal, and no run needed the transient op.
 
 | Device | Group | Judged at | tt | ss | ff | sf | fs | slow_cold | fast_hot | Worst corner | Least | Result |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|---|
@@ -76,17 +78,23 @@ This excerpt of `build/nersize/check/report.md` is from `make rules` at commit 4
 | xcmp_h.xm7 | cmp_h_load | xcmp_h output high | 3092 | 3098 | 3085 | 3091 | 3094 | 2829 | 3323 | slow_cold | 2829 | pass |
 | xcmp_l.xm3 | cmp_l_sources | xcmp_l trip | 509 | 549 | 468 | 532 | 485 | 617 | 360 | fast_hot | 360 | pass |
 
+The trip points follow, each with the output level at ends a and b of the final bracket as a fraction of the supply. Every search ended within 0.4985 to 0.5016 of the supply, with at most 0.0017 between its two ends. The searches of `comparator_h` took four sweeps and those of `comparator_l` three.
+
 | Comparator | tt | ss | ff | sf | fs | slow_cold | fast_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| xcmp_h | 2.1998 (0.50) | 2.1999 (0.50) | 2.1997 (0.50) | 2.1998 (0.50) | 2.1998 (0.50) | 1.9998 (0.50) | 2.3997 (0.50) |
-| xcmp_l | 1.0999 (0.50) | 1.0999 (0.50) | 1.1000 (0.51) | 1.0999 (0.50) | 1.1000 (0.50) | 1.0000 (0.56) | 1.1999 (0.50) |
+| xcmp_h | 2.1998 (0.501, 0.500) | 2.1999 (0.501, 0.499) | 2.1997 (0.501, 0.499) | 2.1998 (0.501, 0.500) | 2.1998 (0.502, 0.500) | 1.9998 (0.500, 0.499) | 2.3997 (0.501, 0.499) |
+| xcmp_l | 1.0999 (0.500, 0.499) | 1.0999 (0.501, 0.499) | 1.1000 (0.502, 0.500) | 1.0999 (0.501, 0.499) | 1.1000 (0.500, 0.499) | 1.0000 (0.501, 0.500) | 1.1999 (0.500, 0.499) |
+
+With the ramp 20 mV past each trip point, every output read 1.000 of the supply.
+
+In a copy of the tree with the `halved_input_rule` patch applied (`make rules` in a scratch copy of 6f422cc's files), nersize prints "match cmp_h_pair: w differs (xcmp_h.xm1 10u, xcmp_h.xm2 5u)" before any run, and the rule fails on that group alone. All 28 runs of the copy end within 0.4983 to 0.5016 of the supply, and every device still passes. The trip point of `comparator_h` moves from 2.1998 V to 2.2396 V at tt, an offset of 40 mV from the halved device. With the bisection of commit 4ea5738 the same copy also ran all 28 decks, but `comparator_l` ended at 0.06 of the supply at sf and at 0.53 at slow_cold, and six of its runs went through the transient op.
 
 ## Checks of the check
 
 The tests hold the rule and the report against separate measures.
 
-- `check-offset-steps` shifts delvto of `xcmp_h.xm1` by -5, 0 and +5 mV. The trip point moves by 5.05 mV for each step, opposite to the shift, and each of the five margins of the first stage moves by at most 4.2 mV a step, in a straight line.
-- `check-lone-nmos`, `check-lone-pmos` and `check-lone-mirror` take the terminal voltages that nersize reports for `xcmp_h.xm2`, `xcmp_l.xm1` and `xcmp_h.xm4` at tt. They bias a lone device of the same size at those voltages in a deck written separately (`tests/lone.tcl`). The lone margins agreed with nersize's to 0.1 mV. The lone device's output-conductance knee, where g_ds falls to 5 % of its value at V_DS = 0, lay at 0.89, 0.92 and 0.94 of vdss. The test allows 5 mV and 25 %.
+- `check-offset-steps` shifts delvto of `xcmp_h.xm1` by -5, 0 and +5 mV. The trip point moves by 5.05 mV for each step, opposite to the shift, and each of the five margins of the first stage moves by at most 4.2 mV a step, in a straight line (a scratch run of the test's calls at 6f422cc).
+- `check-lone-nmos`, `check-lone-pmos` and `check-lone-mirror` take the terminal voltages that nersize reports for `xcmp_h.xm2`, `xcmp_l.xm1` and `xcmp_h.xm4` at tt. They bias a lone device of the same size at those voltages in a deck written separately (`tests/lone.tcl`). The lone margins agreed with nersize's to 0.01 mV. The lone device's output-conductance knee, where g_ds falls to 5 % of its value at V_DS = 0, lay at 0.88, 0.92 and 0.94 of vdss (a scratch run of the test's calls at 6f422cc). The test allows 5 mV and 25 %.
 - The tail margins also agree with the hand probe of the comparators at slow_cold in docs/comparators.md. That probe read 0.84 V for `comparator_h` and 0.62 V for `comparator_l` in a cell bench, and nersize reads 0.860 V and 0.651 V in the whole block.
 
 ## Rules for the commands still to come

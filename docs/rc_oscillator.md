@@ -21,7 +21,7 @@ Every device is an sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh or cap_cmim, and ever
 
 ## Bias
 
-The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Their loop delay is about a tenth of the period, so the bias current must not follow the supply. A resistor from VDD into that diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row, so we use a beta multiplier instead. Its diode XM1 is a 1u/4u device at 0.5 uA, which has the current density of the comparators' reference and so gives nearly the same VBN at half the current. XM2 is four such fingers with 216 kOhm of rppd (five 84 um units) in its source, and the PMOS mirror XM3 and XM4 closes the loop. The op of the start-up study's .ic deck (below) gives VBN = 0.7835 V and 1.144 uA for the whole cell at tt and 3.3 V. A DC sweep of the cell with its earlier two-device pull-up (a scratch deck, not committed) moved VBN by 2.3 mV from 3.0 to 3.6 V.
+The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Their loop delay is about a tenth of the period, so the bias current must not follow the supply. A resistor from VDD into that diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row, so we use a beta multiplier instead. Its diode XM1 is a 1u/4u device at 0.5 uA, which has the current density of the comparators' reference and so gives nearly the same VBN at half the current. XM2 is four such fingers with 214.0 kOhm of rppd in its source, and the PMOS mirror XM3 and XM4 closes the loop. The resistor is five 0.5u/84u units, each 260 Ohm/sq x 84/0.512 + 140 Ohm = 42.80 kOhm by hand from the kit's sheet resistance, width offset and end resistance. The op of the start-up study's .ic deck (below) gives VBN = 0.7835 V and 1.144 uA for the whole cell at tt and 3.3 V. A DC sweep of the cell with its earlier two-device pull-up (a scratch deck, not committed) moved VBN by 2.3 mV from 3.0 to 3.6 V.
 
 A beta multiplier also has a state with no current at all. The start-up branch leaves it. XM5, one 0.3u/80u PMOS from VDD, pulls the node `st` up weakly, and XM8 (1u/1u) then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. XM5's gate sits on VBN rather than on VSS, so its current falls once the bias runs. At the normal point the branch carries 0.196 uA at tt (0.147 uA at slow_cold, 0.220 uA at fast_hot), 17 % of the cell's 1.144 uA, with `st` at 9 mV and XM8 below 0.1 nA. XC1 (0.49 pF) decouples VBN from the comparators' edges.
 
@@ -43,9 +43,9 @@ Without XM8 every .ic case stays below 2 mV of VBN, and both slow_cold ramps end
 
 ## Timing cell
 
-R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series (321.5 kOhm at tt), and C_T is one 35.7 um square cap_cmim (1.92 pF). The rhigh units hold R_T nearly constant over temperature (see Temperature and the rhigh share). The divider is eighteen 0.5u/240u units from VDD to VSS, six per segment, with VH after the sixth and VL after the twelfth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 495 kOhm.
+R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series (321.5 kOhm at tt), and C_T is one 35.7 um square cap_cmim (1.92 pF). The rhigh units hold R_T nearly constant over temperature (see Temperature and the rhigh share). The divider is eighteen 0.5u/240u units from VDD to VSS, six per segment, with VH after the sixth and VL after the twelfth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 488 kOhm, the six units on one side in parallel with the twelve on the other (2196 kOhm x 2/9 by hand).
 
-Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 0.94 pF each). Three equal capacitors divide exactly as the three equal segments do, so the taps follow VDD without a lag, and each tap still sees 1.9 pF against the kicks. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
+Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 25 um squares of 0.94 pF each). Three equal capacitors divide exactly as the three equal segments do, so the taps follow VDD without a lag. Against the kicks each tap sees the capacitor to its own rail in parallel with the other two in series, 1.41 pF by hand. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
 
 The edges bench (`blocks/rc_oscillator/benches/edges.sp`) checks both effects at every corner. It counts the rising edges of `set` and `rst` through 0.3 V over the same whole cycles as the osc bench, so a runt that never reaches VDD/2 is counted too, and it reads each threshold where the ramp first crosses it after the third output edge.
 
@@ -201,7 +201,7 @@ Every crossing runs to the end and meets the frequency, duty, supply current and
 
 ## Halved input device
 
-A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` on a clone of commit f779b9e, beside the block's from the signoff run above.
+A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows what a halved input device does to the oscillator. `make halved` copies the tracked files to `build/halved`, applies `tests/faults/halved_input_rule.patch`, exports the copy's netlists, checks that the copy's block netlist holds M1 at w=10u and M2 at w=5u in `comparator_h`, and runs the osc bench on the schematic at tt. The figures are from `make halved` on a clone of commit 4ea5738, which gave the same figures as on f779b9e, beside the block's from the signoff run above.
 
 | Figure at tt | Block | Halved copy |
 |---|---|---|
@@ -209,7 +209,7 @@ A copy of the block with M2 of `comparator_h` at 5u against 10u for M1 shows wha
 | Duty cycle | 49.50 % | 50.11 % |
 | Supply current | 15.42 uA | 15.28 uA |
 
-The trip point of `comparator_h` moves up by 40 mV (nersize, "The trip-point bench"), so the ramp charges further and the period grows by 2.7 %. The duty moves by only 0.61 %, because both half-periods run to the same raised threshold. The estimate of 0.16 % per 10 mV of offset in the plan ("nersize and its first block", "The oscillator") gives 0.64 %. So the duty_cycle row (45 to 55 %) cannot catch this fault on the schematic, and the matched-pair rule of `nersize check` catches it instead (the halved_input_rule fault).
+The trip point of `comparator_h` moves up by 40 mV (nersize, "An example report"), so the ramp charges further and the period grows by 2.7 %. The duty moves by only 0.61 %, because both half-periods run to the same raised threshold. The estimate of 0.16 % per 10 mV of offset in the plan ("nersize and its first block", "The oscillator") gives 0.64 %. So the duty_cycle row (45 to 55 %) cannot catch this fault on the schematic, and the matched-pair rule of `nersize check` catches it instead (the halved_input_rule fault).
 
 ## Design targets
 
