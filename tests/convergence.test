@@ -20,6 +20,10 @@ test convergence-check-stopped "a check with two failed runs has two stops and n
     check_case check_stopped.out
 } -result {stops 2 least {}}
 
+test convergence-check-unconverged "a check with three searches that did not converge has three stops" -body {
+    check_case check_unconverged.out
+} -result {stops 3 least {}}
+
 test convergence-check-margins "a check with its margin table and broken rules has no stop" -body {
     check_case check_margins.out
 } -result {stops 0 least {87 xcmp_l.xm3 fast_hot}}

@@ -27,6 +27,7 @@ let stage = 0
 let count = 0
 let index = 0
 let level = 0
+let drop = 0
 let first_low = 0
 let restart = 0
 let trip_a = 0
@@ -109,9 +110,9 @@ repeat 6
   end
   let trip_a = first_low - 1
   let trip_b = first_low
-  let level = v($trip_output)[trip_a] - v($trip_output)[trip_b]
+  let drop = v($trip_output)[trip_a] - v($trip_output)[trip_b]
   if stage > 1
-    if level <= 0.002 * top
+    if drop <= 0.002 * top
       break
     end
   end

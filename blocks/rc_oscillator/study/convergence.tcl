@@ -61,8 +61,9 @@ proc ::convergence::check_stops {text} {
         if {[regexp {^check: (\d+) of (\d+) runs done$} $line -> count of] && $count == $of} {
             lappend done $count
         }
-        if {[string match "*runs failed*" $line]} {
-            if {![regexp {(?:^|: )check: (\d+) of (\d+) runs failed$} $line -> count of]} {
+        # a search that ends outside its band stops the run as surely as ngspice does
+        if {[string match "*runs failed*" $line] || [string match "*runs did not converge*" $line]} {
+            if {![regexp {(?:^|: )check: (\d+) of (\d+) runs (?:failed|did not converge)$} $line -> count of]} {
                 error "unread count of failed runs: '[string trim $line]'"
             }
             lappend failed [list $count $of]
