@@ -179,7 +179,7 @@ Design review findings
      - The inner node of the bias cell's two stacked 0.3u/40u start-up PMOS ran to about +1240 V in Newton's last iterate, so ff_bcs_cold_3v0 stopped at 5.61 us and trip decks on resized trees failed.
      - serious
      - The two PMOS are one 0.3u/80u start-up device with no inner node.
-     - ``make convergence`` against the stacked tree as baseline, ``make crossings`` at all 16 crossings, and ``make startup`` with and without XM8.
+     - The two recorded stops of ``make convergence`` against the stacked tree as baseline, ``make crossings`` at all 16 crossings, and ``make startup`` with and without XM8. The study's resized trees no longer tell the trees apart since the trip search follows one branch (``misses:convergence_resized``).
    * - DR-35
      - The trip search of comparator_l ended at 0.53 of the rail at slow_cold, where the high end had converged only through ngspice's transient-op fallback to a state that is no DC solution, and its margins were judged there.
      - serious

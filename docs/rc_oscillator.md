@@ -137,19 +137,21 @@ With the single pull-up, one run of the default 200-sample draw still stopped, s
 
 ## Convergence
 
-`make convergence` (`blocks/rc_oscillator/study/convergence.tcl`, a study outside CI) compares the tree with the tree before the start-up change, which is the same copy with `stacked_startup.patch` applied. On both it runs `nersize check` on eight resized trees (each comparator matched group with both devices' W scaled by 0.7 and by 1.3), the two recorded stops, and the osc bench at ff_bcs_cold_3v0 and at tt with the 1 pF load nudged in 100 fixed steps of 10 ppm, at ngspice's default tolerances and with reltol = 1e-4. A stop in `nersize check` is read from its count of failed runs, because it exits 1 for a broken rule too. The study passes when the tree runs every resized tree and both recorded stops, while the baseline still stops on both recorded stops and on at least one resized tree. The nudge rates are printed and not judged.
+`make convergence` (`blocks/rc_oscillator/study/convergence.tcl`, a study outside CI) compares the tree with the tree before the start-up change, which is the same copy with `stacked_startup.patch` applied. On both it runs `nersize check` on eight resized trees (each comparator matched group with both devices' W scaled by 0.7 and by 1.3), the two recorded stops, and the osc bench at ff_bcs_cold_3v0 and at tt with the 1 pF load nudged in 100 fixed steps of 10 ppm, at ngspice's default tolerances and with reltol = 1e-4. A stop in `nersize check` is read from its count of failed runs or of runs that did not converge, because it exits 1 for a broken rule too. The study passes when the tree runs every resized tree and both recorded stops, while the baseline still stops on both recorded stops and on at least one resized tree. The nudge rates are printed and not judged.
 
 | Case | Tree | Baseline |
 |---|---|---|
-| cmp_h_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | 4 and 4 of 28 trip decks stop |
-| cmp_h_mirror at 0.7 (4.2u) and at 1.3 (7.8u) | runs, runs | 4 stop, runs |
-| cmp_l_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | 2 stop, runs |
-| cmp_l_mirror at 0.7 (7u) and at 1.3 (13u) | runs, runs | 2 stop, runs |
+| cmp_h_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | runs, runs |
+| cmp_h_mirror at 0.7 (4.2u) and at 1.3 (7.8u) | runs, runs | runs, runs |
+| cmp_l_pair at 0.7 (7u) and at 1.3 (13u) | runs, runs | runs, runs |
+| cmp_l_mirror at 0.7 (7u) and at 1.3 (13u) | runs, runs | runs, runs |
 | osc at ff_bcs_cold_3v0 | runs, 1.2343 MHz | stops at 5.612 us on `xdut.xbias.s` |
 | temperature at ff with three rhigh units | runs, 1.18 % drift | stops at 3.560 us on `xdut.vbn` |
 | osc at ff_bcs_cold_3v0 and at tt, 100 nudged loads each, default and reltol = 1e-4 | 0 of 100 stop in each of the four sets | 0 of 100 stop in each of the four sets |
 
-On the tree every resized tree's `nersize check` finishes, with the least margin at 345 mV (xcmp_l.xm3 at fast_hot, with comparator_l's mirror at 1.3) and at 360 mV or more on the others. The baseline stops on five of the eight. In the stopped trip deck that we opened (comparator_l's pair at 0.7, at sf), gmin and source stepping failed and the op printed NaN for every figure. The nudged loads stop on neither tree, so they cannot tell the two apart, and the study judges only the resized trees and the recorded stops. The figures are from one run of `make convergence` on the circuits of commit f779b9e. The mismatch stop of Mismatch above shows that a rare NaN in a model evaluation remains with the single pull-up.
+The figures are from one run of `make convergence` on the files of commit 6f422cc. On both trees every resized tree's `nersize check` finishes, with the least margin at 345 mV (xcmp_l.xm3 at fast_hot, with comparator_l's mirror at 1.3) and at 360 mV or more on the others. The nudged loads stop on neither tree.
+
+The resized trees no longer tell the two trees apart, so the study fails with "the baseline stops on no resized tree", and the miss stands in `signoff/pending` as `misses:convergence_resized`. On the circuits of commit f779b9e, with the trip search then a bisection of fresh op runs, the baseline had stopped on five of the eight (4 and 4 of 28 trip decks for cmp_h_pair, 4 for cmp_h_mirror at 0.7, and 2 each for cmp_l_pair and cmp_l_mirror at 0.7). In the stopped deck that we opened then (comparator_l's pair at 0.7, at sf), gmin and source stepping failed and the op printed NaN for every figure. Those stops were fresh solves near mid-rail, which the search no longer makes (nersize, "The trip-point bench"). The recorded stops still show the repair, since both stop on the baseline and run on the tree. The mismatch stop of Mismatch above shows that a rare NaN in a model evaluation remains with the single pull-up.
 
 ## Period and duty by hand
 
