@@ -8,13 +8,13 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 BLOCK := blocks/rc_oscillator
-CELLS := comparator_h comparator_l
-SHEETS := $(CELLS) bias timing logic rc_oscillator
+CELLS := comparator_h comparator_l bias
+SHEETS := $(CELLS) timing logic rc_oscillator
 
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
+.PHONY: all setup kit netlist layout pictures bias-layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
 
 all: netlist layout
 
@@ -43,13 +43,30 @@ build/netlist/rc_oscillator.spice: $(wildcard $(BLOCK)/schematic/*.sch $(BLOCK)/
 
 # The layout library and the netlist reader come in as Tcl packages, so every
 # file of either remakes every GDS.
-LAYOUT_LIBRARY := layout/pkgIndex.tcl $(wildcard layout/lib/*.tcl) nersize/pkgIndex.tcl nersize/lib/netlist.tcl
+LAYOUT_LIBRARY := layout/pkgIndex.tcl $(wildcard layout/lib/*.tcl) layout/marks.py nersize/pkgIndex.tcl nersize/lib/netlist.tcl
 
 build/layout/%.gds: $(BLOCK)/layout/%.tcl $(LAYOUT_LIBRARY) build/netlist/%.spice | kit
 	@mkdir -p build/layout
 	cd build/layout && TCLLIBPATH="$(CURDIR)/layout $(CURDIR)/nersize" NETLIST=../netlist/$*.spice CELL=$* \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(BLOCK)/layout/$*.tcl </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "error: $@ was not written, see build/layout/$*.magic.log" >&2; exit 1; }
+
+# The bias cell's s-to-VSS resistance and VBN wiring capacitance, extracted, against hand
+# values, and its start-up deck on the extracted netlist
+bias-layout: setup netlist layout
+	signoff extract signoff/rc_oscillator.toml bias
+	tclsh $(BLOCK)/study/bias_layout.tcl build/extracted/bias.spice build/netlist/bias.spice \
+	  build/layout/bias.gds build/bias_layout
+	signoff sim $(BLOCK)/study/study.toml bias_ic --samples 0 --corner tt,slow_cold,fast_hot \
+	  --out build/bias_layout/extracted_ic
+
+# Pictures of the laid-out cells for the docs, committed as generated
+PICTURES := bias
+pictures: layout
+	@mkdir -p docs/pictures
+	for cell in $(PICTURES); do \
+	  klayout -zz -r tools/layout_picture.py -rd gds=build/layout/$$cell.gds -rd png=docs/pictures/$$cell.png -rd width=1600 || exit 1; \
+	done
 
 # The layout library's tests against the survivors of its mutant draw; a study, not a test
 layout-mutants: setup build/netlist/comparator_h.spice

@@ -109,7 +109,7 @@ Design review findings
      - VH run 100 um beside DRV at minimum Metal2 space would couple about 8 fF to each driver edge and leave a tap error at the next decision outside the ±3 mV threshold rows.
      - serious
      - A floorplan fixes each cell's place, each pin's edge and a strip that only ramp, VH and VL may use.
-     - Fixed in the plan only, not built yet (``cells:rc_oscillator``).
+     - The bias cell's pins sit on its floorplan edges (VDD north, VBN east, VSS south, ``docs/layout.md``). The timing and logic cells and the block are not laid out yet (``cells:rc_oscillator``).
    * - DR-21
      - The kit's hv subcircuits take no delvto parameter and the extracted comparator_h defines only that cell, so the aged netlist cannot hold the shifts and the osc bench has no block to run.
      - serious

@@ -13,6 +13,10 @@ proc layout_interp {} {
         set ::cell_bbox {0 0 0 0}
         # painted shapes that 'select bbox' reads, as {layer x0 y0 x1 y1}
         set ::shapes {}
+        # cell names for the next makecell calls, then stub_finger
+        set ::made {}
+        # parameters of each generated instance, by name
+        set ::parameters {}
 
         proc box {what args} {
             if {$what ne "values"} {error "stub: box $what"}
@@ -37,6 +41,7 @@ proc layout_interp {} {
         proc select {what args} {
             switch -- $what {
                 clear {set ::selected {}}
+                cell {lappend ::calls [list select cell {*}$args]}
                 area {set ::selected [split [lindex $args 0] ,]}
                 top {set ::box $::cell_bbox}
                 bbox {
@@ -73,10 +78,25 @@ proc layout_interp {} {
         namespace eval magic {}
         proc magic::gencell_makecell {library args} {
             lappend ::calls [list makecell $library {*}$args]
+            if {[llength $::made]} {
+                set ::made [lassign $::made cell]
+                return $cell
+            }
             return stub_finger
         }
         proc magic::gencell {library name args} {
             lappend ::calls [list gencell $library $name {*}$::box]
+            dict set ::parameters $name $args
+        }
+
+        proc clockwise {degrees} {
+            lappend ::calls [list clockwise $degrees]
+        }
+
+        # The command line is recorded, never run.
+        rename exec tcl_exec
+        proc exec {args} {
+            lappend ::calls [list exec {*}$args]
         }
 
         proc device {model drain gate source w l {ng 1} {m 1}} {

@@ -9,24 +9,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# file, line today, original text, mutant text (lines of rows.tcl past 60
-# sit one above those of the draw)
+# file, line today, original text, mutant text (the draw numbered the lines
+# of older copies, so most of these have moved since)
 SURVIVORS = [
-    ("layout/lib/rows.tcl", 273, "if {$net eq $rail} {", "if {!($net eq $rail)} {"),
+    ("layout/lib/rows.tcl", 310, "if {$net eq $rail} {", "if {!($net eq $rail)} {"),
     ("layout/lib/devices.tcl", 49, "$gate_box 2]) / 2.0}]", "$gate_box 2]) * 2.0}]"),
     ("layout/lib/rows.tcl", 63, "$left_b == 0}", "$left_b == 1}"),
     ("layout/lib/rows.tcl", 64, 'if {$want eq "a"} {', 'if {!($want eq "a")} {'),
     ("layout/lib/devices.tcl", 69, "$y - $ay0", "$y + $ay0"),
-    ("layout/lib/rows.tcl", 156, 'if {$previous ne ""', 'if {$previous eq ""'),
+    ("layout/lib/rows.tcl", 183, 'if {$previous ne ""', 'if {$previous eq ""'),
     ("layout/lib/rings.tcl", 27, "[expr {$x0 + $w}] [expr {$y1 + $w}]", "[expr {$x0 - $w}] [expr {$y1 + $w}]"),
     ("layout/lib/rows.tcl", 74, "[lindex $order 0]", "[lindex $order -1]"),
-    ("layout/lib/rows.tcl", 220, "if {$net eq [dict get $row rail]} continue",
+    ("layout/lib/rows.tcl", 257, "if {$net eq [dict get $row rail]} continue",
      "if {!($net eq [dict get $row rail])} continue"),
-    ("layout/lib/rows.tcl", 341, "return [list m3 [dict get $spines $net] [snap $y]]", 'return ""'),
-    ("layout/lib/rows.tcl", 134, "return $row", 'return ""'),
+    ("layout/lib/rows.tcl", 378, "return [list m3 [dict get $spines $net] [snap $y]]", 'return ""'),
+    ("layout/lib/rows.tcl", 160, "return $row", 'return ""'),
     ("layout/lib/rings.tcl", 28, "[expr {$x1 - $w}] [expr {$y0 - $w}]", "[expr {$x1 - $w}] [expr {$y0 + $w}]"),
-    ("layout/lib/rows.tcl", 349, "return [list m2 [dict get $terminal x] $y]", 'return ""'),
-    ("layout/lib/netlist.tcl", 26, "== 0} {", "== -1} {"),
+    ("layout/lib/rows.tcl", 386, "return [list m2 [dict get $terminal x] $y]", 'return ""'),
+    ("layout/lib/netlist.tcl", 40, "== 0} {", "== -1} {"),
 ]
 
 TESTS = ["layout.test", "layout_rows.test", "layout_shapes.test"]

@@ -39,6 +39,18 @@ proc layout::label_nets {rows spines ports internal} {
     }
 }
 
+# A rail strap 1 um wide along a ring side at y, growing outwards, with
+# its port label in the middle.
+proc layout::edge_strap {net layer x0 x1 y side} {
+    switch -- $side {
+        north {set y0 [expr {$y - 0.15}]; set y1 [expr {$y + 0.85}]}
+        south {set y0 [expr {$y - 0.85}]; set y1 [expr {$y + 0.15}]}
+        default {error "a strap runs along the north or south side, not $side"}
+    }
+    paint_rect $layer $x0 $y0 $x1 $y1
+    port_label $net $layer [snap [expr {($x0 + $x1) / 2.0}]] [snap [expr {($y0 + $y1) / 2.0}]]
+}
+
 # rail label, west side of the ring
 proc layout::rail_label {net ring} {
     lassign $ring x0 y0 x1 y1
@@ -51,6 +63,21 @@ proc layout::write_gds {name} {
     lassign [box values] x0 y0 x1 y1
     puts "$name: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
     gds write $name
+    add_marks $name
+}
+
+# Magic leaves some resistor layers out of the GDS, so KLayout adds them.
+proc layout::add_marks {name} {
+    variable marks
+    variable marks_script
+    if {[llength $marks] == 0} return
+    write_marks $name.marks
+
+    # a GDS without its marks must not look finished
+    if {[catch {exec klayout -b -r $marks_script -rd gds=$name.gds -rd marks=$name.marks >@ stdout 2>@ stderr} message]} {
+        file delete $name.gds
+        error "marks.py failed on $name.gds: $message"
+    }
 }
 
 proc layout::start {cell netlist} {
@@ -58,11 +85,11 @@ proc layout::start {cell netlist} {
     return [read_subckt $netlist $cell]
 }
 
-# Places and routes the rows, draws one tap ring for each ring entry
-# (row name and tap kind) and labels the nets. Returns the stacked rows,
-# the Metal3 spines and the ring boxes.
-proc layout::draw_cell {rows ring_taps internal} {
-    set rows [stack_rows [lmap row $rows {plan_row $row}]]
+# Places and routes the rows and draws one tap ring for each ring entry
+# (row name and tap kind). Returns the stacked rows, the Metal3 spines,
+# the ring boxes and the first row of each rail.
+proc layout::draw_stack {rows ring_taps {align centre}} {
+    set rows [stack_rows [lmap row $rows {plan_row $row}] $align]
     set spines [draw_rows $rows]
     set rings [ring_boxes $rows]
 
@@ -72,10 +99,15 @@ proc layout::draw_cell {rows ring_taps internal} {
         set rail [expr {$tap eq "ptap" ? "VSS" : "VDD"}]
         if {![dict exists $rails $rail]} {dict set rails $rail $row}
     }
+    return [dict create rows $rows spines $spines rings $rings rails $rails]
+}
 
-    label_nets $rows $spines {INP INN OUT VBN} $internal
-    dict for {rail row} $rails {
-        rail_label $rail [dict get $rings $row]
+# a comparator's stack with its pins labelled
+proc layout::draw_cell {rows ring_taps internal} {
+    set drawn [draw_stack $rows $ring_taps]
+    label_nets [dict get $drawn rows] [dict get $drawn spines] {INP INN OUT VBN} $internal
+    dict for {rail row} [dict get $drawn rails] {
+        rail_label $rail [dict get $drawn rings $row]
     }
-    return [dict create rows $rows spines $spines rings $rings]
+    return [dict remove $drawn rails]
 }

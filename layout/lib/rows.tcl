@@ -77,6 +77,32 @@ proc layout::matched_row {name kind rail devices first second} {
     return [dict create name $name kind $kind rail $rail slots $slots]
 }
 
+# The centre device's fingers between two equal halves of the outer
+# device's, with a dummy at each end.
+proc layout::centroid_row {name kind rail devices centre outer} {
+    set inner [dict get $devices $centre]
+    set around [dict get $devices $outer]
+    set inner_count [expr {[dict get $inner ng] * [dict get $inner m]}]
+    set outer_count [expr {[dict get $around ng] * [dict get $around m]}]
+    if {$outer_count % 2} {
+        error "$outer has $outer_count fingers, which do not split evenly around $centre"
+    }
+    set order {}
+    for {set i 0} {$i < $outer_count / 2} {incr i} {
+        lappend order [finger_slot $outer $around $i]
+    }
+    for {set i 0} {$i < $inner_count} {incr i} {
+        lappend order [finger_slot $centre $inner $i]
+    }
+    for {set i [expr {$outer_count / 2}]} {$i < $outer_count} {incr i} {
+        lappend order [finger_slot $outer $around $i]
+    }
+    set slots [list [dummy_slot ${name}_dummy_west [lindex $order 0] $rail]]
+    lappend slots {*}$order
+    lappend slots [dummy_slot ${name}_dummy_east [lindex $order end] $rail]
+    return [dict create name $name kind $kind rail $rail slots $slots]
+}
+
 # row plan, gate tops at y = 0
 proc layout::plan_row {row} {
     variable finger_gap
@@ -135,8 +161,9 @@ proc layout::plan_row {row} {
 }
 
 # Rows of one kind share a ring side; NMOS and PMOS rows are kept a well
-# gap apart.
-proc layout::stack_rows {rows} {
+# gap apart. Centred rows share one ring width; rows aligned west keep
+# their own, with every ring's west side at x = 0.
+proc layout::stack_rows {rows {align centre}} {
     variable ring_diffusion
     variable well_gap
     variable finger_gap
@@ -157,7 +184,17 @@ proc layout::stack_rows {rows} {
             set side [snap [expr {$side + $well_gap}]]
         }
         set dy [snap [expr {$side + $half_ring - [dict get $row inner_bottom]}]]
-        set dx [snap [expr {-[dict get $row width] / 2.0}]]
+        switch -- $align {
+            centre {
+                set dx [snap [expr {-[dict get $row width] / 2.0}]]
+            }
+            west {
+                set ring_x0 0.000
+                set dx [snap [expr {$half_ring + 0.6}]]
+                set ring_x1 [snap [expr {$dx + [dict get $row width] + 0.6 + $half_ring}]]
+            }
+            default {error "align must be centre or west, not $align"}
+        }
         set ring_top [snap [expr {[dict get $row inner_top] + $dy + $half_ring}]]
         dict set row dx $dx
         dict set row dy $dy

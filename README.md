@@ -2,7 +2,7 @@
 
 nersize sizes analog blocks for lifetime robustness, following the method of the thesis "On the Sizing of Analog Integrated Circuits towards Lifetime Robustness". It is written in Tcl and drives ngspice in batch on netlists exported from xschem. The first block it proves itself on is `rc_oscillator`, a 3.3 V RC relaxation oscillator in IHP SG13G2 whose specification is `signoff/rc_oscillator.limits.toml`.
 
-Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). R_T holds four rhigh units against the temperature coefficient of its rppd units, so the temperature drift is 0.31 % at tt against the 3.0 % stretch row, and `make drift-share` shows how the drift and the frequency move with that share. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
+Today the two comparators of the oscillator are drawn, laid out and benched (see `docs/comparators.md`), the bias cell is laid out with its rppd resistor and MIM capacitor (see `docs/layout.md`), and the whole oscillator is drawn in xschem around them and meets its osc, supply and mismatch rows on the schematic at every corner (see `docs/rc_oscillator.md`). R_T holds four rhigh units against the temperature coefficient of its rppd units, so the temperature drift is 0.32 % at tt against the 3.0 % stretch row, and `make drift-share` shows how the drift and the frequency move with that share. nersize has its first command, `nersize check`, which judges the matched-pair and saturation-margin rules of the schematic at every corner, each comparator at its own trip point (see `docs/nersize.md`). The layout of the other cells and the other nersize commands come next, and every open item is listed in `signoff/pending`.
 
 ## Running it
 
@@ -26,6 +26,8 @@ make test       # set-up, netlists and the project's own tests
 | `make halved` | the osc bench at tt on a copy with one input device of `comparator_h` at half width |
 | `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
 | `make layout-mutants` | the layout library's tests on copies holding each survivor of its mutant draw |
+| `make bias-layout` | the bias cell's extracted resistor and VBN wiring capacitance against hand values |
+| `make pictures` | the pictures of the laid-out cells in `docs/pictures/` |
 
 Each command installs the Debian packages it needs (`tools/setup`, as root) and builds what it uses into `build/`. The EDA tools (xschem, Magic, Netgen, ngspice, KLayout) and the IHP SG13G2 kit under `PDK_ROOT`, which the machine sets, come with the machine image. The Makefile always uses `PDK=ihp-sg13g2`, whatever the shell sets, and refuses any other kit. No file in HOME is read.
 

@@ -25,6 +25,8 @@ The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Thei
 
 A beta multiplier also has a state with no current at all. The start-up branch leaves it. XM5, one 0.3u/80u PMOS from VDD, pulls the node `st` up weakly, and XM8 (1u/1u) then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. XM5's gate sits on VBN rather than on VSS, so its current falls once the bias runs. At the normal point the branch carries 0.196 uA at tt (0.147 uA at slow_cold, 0.220 uA at fast_hot), 17 % of the cell's 1.144 uA, with `st` at 9 mV and XM8 below 0.1 nA. XC1 (0.49 pF) decouples VBN from the comparators' edges.
 
+The layout's mirror is common-centroid, so XM3 and XM4 are each two fingers of 1u/4u (ng = 2, the same W and L as before). The figures of this page come from runs before that change. On the schematic, `signoff sim` of the osc bench at tt, slow_cold and fast_hot and of the temperature bench at tt, on commit 7ff46ce and on the tree with the split mirror, moved the frequency at tt from 1.0046 to 1.0047 MHz, the supply current at tt from 15.42 to 15.37 uA and at fast_hot from 21.32 to 21.38 uA, the duty at tt from 49.498 to 49.494 % and the drift at tt from 0.311 to 0.324 %. Start-up at slow_cold stayed at 2.2835 us.
+
 The pull-up was first two 0.3u/40u PMOS in series. Both were on at the normal point, so their inner node `p` was held, yet a review run found it near +1240 V in the last Newton iterate before the crossing's stop below while every other node stayed within 0.2 V of its accepted value. Runs of the block then stopped with "Timestep too small" on small changes (the crossing ff_bcs_cold_3v0, the temperature bench with three rhigh units, and trip decks on trees with a resized comparator), and ngspice named a bias node because those come first in its list. We did not find the model term that runs away, and in scratch runs at review gear integration, gmin and itl4 did not mend it. The single device has no inner node and draws the same current. With it the frequency, duty and supply current at tt moved by at most 0.05 %, and start-up by 4 ns (1.756 to 1.752 us). The convergence study below compares the two trees.
 
 ### Start-up
