@@ -55,6 +55,21 @@ def micron(edges, dbu):
     return edges.length() * dbu
 
 
+# Meets the layers of the stack in turn, keeps each other net's overlap and returns the rest.
+def walk(wiring, name, stack, side, everything, others, overlaps, dbu):
+    uncovered = wiring.dup()
+    for layer in stack:
+        covered = uncovered & everything[layer]
+        if covered.is_empty():
+            continue
+        for label, other in others[layer]:
+            area = micron2(covered & other, dbu)
+            if area > 0:
+                overlaps.append((side, name, layer, label, area))
+        uncovered -= covered
+    return uncovered
+
+
 def trace(path, wanted):
     layout = pya.Layout()
     try:
@@ -141,29 +156,11 @@ def trace(path, wanted):
         perimeter = shapes.edges().outside_part(device)
 
         # Walk down the stack. The first conductor met shields the rest, and what is left sees the substrate.
-        open_area = wiring.dup()
-        for lower in reversed(names[:position]):
-            covered = open_area & everything[lower]
-            if covered.is_empty():
-                continue
-            for label, other in others[lower]:
-                area = micron2(covered & other, dbu)
-                if area > 0:
-                    overlaps.append(("below", name, lower, label, area))
-            open_area -= covered
+        open_area = walk(wiring, name, reversed(names[:position]), "below", everything, others, overlaps, dbu)
         well_area = open_area & nwell
 
         # and up the stack, where the first conductor above takes the coupling
-        uncovered = wiring.dup()
-        for upper in names[position + 1:]:
-            covered = uncovered & everything[upper]
-            if covered.is_empty():
-                continue
-            for label, other in others[upper]:
-                area = micron2(covered & other, dbu)
-                if area > 0:
-                    overlaps.append(("above", name, upper, label, area))
-            uncovered -= covered
+        walk(wiring, name, names[position + 1:], "above", everything, others, overlaps, dbu)
 
         print(f"layer {name} area={micron2(wiring, dbu):.4f} perimeter={micron(perimeter, dbu):.4f}"
               f" open_area={micron2(open_area, dbu):.4f} well_area={micron2(well_area, dbu):.4f}"

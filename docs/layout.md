@@ -19,8 +19,16 @@ Most of the library is plain Tcl that plans positions. Only `finger_shapes`, `pl
 | `route_row` | Metal1 stubs (rail stubs run into the ring, others stop on their track with a via) and the Metal2 tracks | a stacked row, the spines |
 | `tap_ring` | a closed ring of 0.4 um tap diffusion with Metal1 and contacts, in NWell (0.62 um enclosure) for an n+ ring | ring centre lines, tap kind |
 | `label_nets`, `rail_label` | a label at the middle of a net's spine on Metal3, else on its first track on Metal2, and the rails on each ring kind's west side | nets, ports |
-| `draw_cell` | all of the above for a list of rows and their ring taps | rows, ring taps, internal nets |
-| `write_gds` | the GDS under the cell's name, with its size printed | cell name |
+| `centroid_row` | one device's fingers between two equal halves of another's, with a dummy at each end | devices, centre and outer names |
+| `draw_stack` | rows planned, stacked, routed and ringed, either centred on one ring width or with every ring's west side at x = 0 and its own width | rows, ring taps, alignment |
+| `draw_cell` | a centred stack with the comparator's pins labelled | rows, ring taps, internal nets |
+| `edge_strap` | a 1 um rail strap along a ring side, growing outwards, with its port label | net, layer, span, side |
+| `resistor_chain` | resistors in series as a serpentine of lying units stacked bottom up, a dummy on the rail at each end, joins alternating west and east | devices in chain order, kind, rail, side of the first free end |
+| `draw_chain` | every unit of a chain through the kit's generator, turned to lie west to east, with Metal1 joins between neighbouring heads of one net | a chain, its lower left |
+| `place_capacitor`, `capacitor_array` | one cap_cmim, or equal units in columns and rows with the top plates 1.64 um apart and strapped on TopMetal1 and the bottom plates filled into one Metal5 plate | size, position, counts |
+| `write_gds` | the GDS under the cell's name, with its size printed, and the resistor layers that Magic leaves out | cell name |
+
+The kinds of resistor that the library draws are listed in one table in `passives.tcl`, which names each kind's generator and the layers that KLayout adds to its strips. Today it holds rppd alone.
 
 A port that has no metal to carry its label stops the script, while an internal net without metal only loses its label with a warning. Each finger size is made once with the kit's generator (poly contact on top only, no guard ring), and its active, gate, poly-contact and source and drain contact boxes are read back from the generated cell.
 
@@ -62,11 +70,63 @@ TCLLIBPATH="$PWD/layout $PWD/nersize" NETLIST=../netlist/comparator_h.spice CELL
 
 with `$PWD` the project's root in `TCLLIBPATH`. `draw_cell` returns the stacked rows, the spines and the ring boxes, which is how the planted fault `shorted_comparator_output` finds OUT's label spot and the bottom of the sink ring.
 
+## Resistors and capacitors
+
+Each resistor of the schematic is one unit of the kit's generator (`sg13g2::rppd` with `bar 0`, `guard 0` and `vias 0`), so the drawn length is the schematic's l and no bend enters the extracted size. The generator draws a unit upright, and the library turns it clockwise so that it lies west to east, with its Metal1 heads at the two ends. A chain stacks the units at the unit width plus 0.48 um, joins the heads of neighbouring units that carry the same net on Metal1 and puts a dummy on the rail below the first unit and above the last. The script ties the dummies' heads to the tap ring around the resistor.
+
+Magic writes rppd without EXTBlock (111/0), and its own GDS reader only sees a resistor where EXTBlock lies, so the library keeps every strip it places. `write_gds` lists them in `CELL.marks` and runs `layout/marks.py` in KLayout, which adds EXTBlock over each strip grown by 0.18 um (rule Rppd.d) and closes the gaps under 0.31 um between strips (rule EXTB.b). A cell with no resistor writes no marks file.
+
+A cap_cmim is placed at its centre and reports its two plates, with the Metal5 bottom plate and the TopMetal1 top plate that sits on its Vmim contacts. An array keeps TopMetal1's 1.64 um spacing between top plates and bridges each gap with a strap of that width, while its bottom plates are filled into one Metal5 plate. A MIM gets no `guard 1`, which would make it a cap_rfcmim.
+
+## The bias cell
+
+![The bias cell](pictures/bias.png)
+
+The bias cell is the beta multiplier of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/bias.tcl` in a box of 88.55 by 33.28 um. signoff gives its area as 2946.9 um2 and its wiring capacitance as 144.5 fF (the clean-clone CI run of f53c685).
+
+The resistor's serpentine fills the south of the cell inside its own p+ ring. It holds R1 to R5 (0.5u/84u each) from VSS at the east end of the lowest unit up to s at the west end of the highest, with a dummy unit on VSS below and above. The NMOS rows sit above it in p+ rings whose west sides line up. The first row is the pair, dummy, XM2, XM2, XM1, XM2, XM2, dummy, so XM1 shares XM2's centroid. The second holds the start-up devices XM7 and XM8. The PMOS mirror (dummy, XM3, XM4, XM4, XM3, dummy) and the start-up pull-up XM5 sit above them in n+ rings in one NWell. XM5 is a single straight gate of 0.3 by 80 um along the top of the cell, nearly as long as the resistor below it. We left it unfolded, because an 80 um channel can only be folded into series devices, and the start-up study rules out a stack (DR-34). XC1 fills the east corner beside the NMOS rows. Its bottom plate drops onto the ring below on three via stacks, and VBN's Metal4 line runs from VBN's spine past the top plate's TopVia1 to the pin on the east edge, under the plate. Every N+ area outside the NWell lies inside a p+ ring, within 5 um of its nearest side (LU.b asks for 20 um).
+
+| Pin | Edge | Metal |
+|---|---|---|
+| VDD | north | Metal1 strap, 1 um wide, over the pull-up's ring |
+| VBN | east | Metal4 |
+| VSS | south | Metal1 strap, 1 um wide, under the resistor's ring |
+
+The mirror's two devices are each two fingers of 1u/4u (ng = 2), so that they can share a centroid. The cell is built and drawn as
+
+```sh
+make layout     # build/layout/bias.gds, by Magic as for the comparators
+make pictures   # docs/pictures/bias.png, by tools/layout_picture.py in KLayout
+```
+
+and the picture above is that generated file.
+
+### Extracted against hand values
+
+`make bias-layout` extracts the cell with `signoff extract`, measures the resistance from s to VSS in ngspice at tt with s at 1 V and the other pins at 0 V, sums every wiring capacitor with one end on VBN, and sets both against hand values (`blocks/rc_oscillator/study/bias_layout.tcl`). The figures are from `make bias-layout` on a clone of f53c685.
+
+| Figure | Extracted | Hand | Difference |
+|---|---|---|---|
+| Resistance from s to VSS | 214.058 kOhm | 213.981 kOhm | +0.04 % |
+| VBN wiring capacitance | 50.94 fF | 36.73 fF | +38.7 % |
+
+The resistor's hand value takes the five units as drawn (84.0 by 0.5 um, the size Magic reads back), 260 Ohm/sq, the kit's width offset of 12 nm and 35 Ohm um at each end, which is how the kit models the schematic's units (213.982 kOhm in ngspice). The plain sheet figure, 5 x 260 Ohm x 84 / 0.5 = 218.4 kOhm, is 2.0 % higher because it leaves out the width offset. The extracted units carry postsim=1, which takes 9 Ohm off each end (90 Ohm in all), and Magic adds 167 Ohm of wiring on the path (four joins of 30.7 Ohm, 27.7 Ohm from s to the first unit and about 17 Ohm in VSS), so the extracted value lies 77 Ohm above the schematic's. The transistors on s are off in this measurement and change it by less than 0.01 ppm.
+
+The capacitance's hand value takes VBN's area and perimeter on each layer, traced through the GDS by `blocks/rc_oscillator/study/net_geometry.py`, with the area and perimeter coefficients of Magic's extraction file to the substrate, and counts the 11.5 um2 of the Metal4 line under the capacitor's bottom plate with the Metal4 to Metal5 coefficient (0.77 fF). The gate poly over active and the top plate over the MIM are left to the device models. The 14.2 fF that Magic finds beyond it has three parts:
+
+- 5.25 fF is gate poly over active. The kit's extraction file gives its poly area coefficient to every poly type, the gate types included, so Magic counts the 60 um2 of gate that VBN drives as wiring, although the transistor model already holds that capacitance. A scratch Magic run on XM7's gate alone showed the same 16 um2 at 87.4 aF/um2.
+- 5.19 fF is sidewall and fringe coupling to x, st and s, which the hand value does not model.
+- 3.6 fF is the fringe from the TopMetal1 top plate's edges down to the bottom plate, found by extracting a scratch copy without the plate.
+
+The 21.6 fF that VBN has to VDD comes mostly from XM5's 80 um gate contact over the NWell (about 11 fF). Against XC1's 0.49 pF all of it is small.
+
+The start-up deck of `docs/rc_oscillator.md` also runs on the extracted netlist, as the last step of `make bias-layout`. From its zero-current state the cell reaches VBN = 0.78341 V and 1.1434 uA at tt (0.78347 V and 1.1439 uA on the schematic), 0.84172 V at slow_cold and 0.72485 V at fast_hot.
+
 ## Tests
 
-`tests/layout.test`, `tests/layout_rows.test` and `tests/layout_shapes.test` load the package into a child interpreter in which Magic's commands (`box`, `paint`, `label`, `port`, `select`, `load`, `cellname`, `gds` and the kit's generator calls) are stubs that record each call (`tests/magic_stubs.tcl`). The row tests replace the kit's finger with a fake one of active 0.9 + L by W + 0.6 um, so every expected coordinate was worked out by hand from the spacing values above. The cases cover finger widths, plain and matched rows with dummies (two and four fingers each, unequal counts in both orders), row planning, stacking of like and unlike kinds, spine placement and spacing, stubs and tracks, spines with their vias, label spots, ports and rails, both ring kinds, the reading of a finger's boxes from stubbed Magic shapes, finger placement, a whole cell and the GDS write. What the stubs cannot show is whether the kit's generator and Magic paint what the plan asks for. That is judged by DRC, LVS and extraction in `signoff run` on the built cells.
+`tests/layout.test`, `tests/layout_rows.test` and `tests/layout_shapes.test` load the package into a child interpreter in which Magic's commands (`box`, `paint`, `label`, `port`, `select`, `load`, `cellname`, `gds` and the kit's generator calls) are stubs that record each call (`tests/magic_stubs.tcl`). The row tests replace the kit's finger with a fake one of active 0.9 + L by W + 0.6 um, so every expected coordinate was worked out by hand from the spacing values above. The cases cover finger widths, plain and matched rows with dummies (two and four fingers each, unequal counts in both orders), row planning, stacking of like and unlike kinds, spine placement and spacing, stubs and tracks, spines with their vias, label spots, ports and rails, both ring kinds, the reading of a finger's boxes from stubbed Magic shapes, finger placement, a whole cell and the GDS write. `tests/layout_passives.test` does the same for the resistors and capacitors, with the kit's rppd of 0.5 by 84 um and cap_cmim of 18 by 18 um as stubbed shapes: the turn of a unit, chains started on either side with their dummies and joins, unequal unit lengths, the capacitor and its arrays, the marks, the reading of passives from a netlist, the centroid row, rows aligned west and the edge straps. `tests/marks.test` builds small GDS files in KLayout and runs `marks.py` on them, with strips just under and just over the 0.31 um gap that it closes, and every malformed input failing with the GDS left as it was. What the stubs cannot show is whether the kit's generator and Magic paint what the plan asks for. That is judged by DRC, LVS and extraction in `signoff run` on the built cells.
 
-`make layout-mutants` (`tools/layout_mutants.py`) applies each of the 14 survivors of the library's mutant draw with seed 20261225 to a copy of the tree and runs these three files on it. At 349259c all 14 fail at least one case. One of them (`$left_b == 1` in `matched_row`) used to loop forever, so `matched_row` now takes exactly as many steps as the two devices have fingers.
+`make layout-mutants` (`tools/layout_mutants.py`) applies each of the 14 survivors of the library's mutant draw with seed 20261225 to a copy of the tree and runs `layout.test`, `layout_rows.test` and `layout_shapes.test` on it. At 349259c all 14 fail at least one case, and they still do on the tree with the passives (`make layout-mutants` on a clone of f53c685), where the survivors sit on moved lines. One of them (`$left_b == 1` in `matched_row`) used to loop forever, so `matched_row` now takes exactly as many steps as the two devices have fingers.
 
 ## The move into a package
 
