@@ -60,7 +60,7 @@ layout::via1_at $drop_x $drop_y
 
 # decoupling capacitor on VBN at the east edge, bottom plate on VSS
 set capacitor [dict get $devices XC1]
-set plate [expr {[dict get $capacitor w] / 2.0 + 0.6}]
+set plate [lindex [dict get [layout::capacitor_shapes [dict get $capacitor w] [dict get $capacitor l]] bottom] 2]
 set cap_x [layout::snap [expr {$cell_east - 1.5 - $plate}]]
 set cap_y [layout::snap [expr {$stack_bottom - 0.05 + $plate}]]
 set plates [layout::place_capacitor XC1 [dict get $capacitor w] [dict get $capacitor l] $cap_x $cap_y]
