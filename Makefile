@@ -12,6 +12,10 @@ CELLS := comparator_h comparator_l bias
 SHEETS := $(CELLS) timing logic rc_oscillator
 
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
+
+# A copy of the sources for a study, without build output; tar rather than git
+# ls-files so that it also works in an exported tree
+copy_tree = mkdir -p $(1) && tar -C $(CURDIR) --exclude=./build --exclude=./.git -cf - . | tar -C $(1) -xf -
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
 .PHONY: all setup kit netlist layout pictures bias-layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
@@ -104,8 +108,7 @@ STARTUP_CORNERS := $(SEVEN),$(SLOW_CROSSINGS),$(FAST_CROSSINGS),$(ZERO_CROSSINGS
 
 startup: setup netlist
 	rm -rf build/startup
-	mkdir -p build/startup/no_xm8
-	git ls-files -z | xargs -0 cp --parents -t build/startup/no_xm8
+	$(call copy_tree,build/startup/no_xm8)
 	patch -s -d build/startup/no_xm8 -p1 <$(BLOCK)/study/no_startup_device.patch
 	$(MAKE) --no-print-directory -C build/startup/no_xm8 netlist >build/startup/no_xm8/netlist.out
 	grep -q '^XM5 ' build/startup/no_xm8/build/netlist/bias.spice
@@ -147,7 +150,7 @@ drift-share: setup
 	rm -rf build/drift_share
 	set -e; for share in $(SHARES); do \
 	  n=$${share%%:*}; l=$${share#*:}; d=build/drift_share/rhigh$$n; \
-	  mkdir -p $$d; git ls-files -z | xargs -0 cp --parents -t $$d; \
+	  $(call copy_tree,$$d); \
 	  python3 tools/sheets/timing.py $$d/$(BLOCK)/schematic/timing.sch $$n $$l; \
 	  $(MAKE) --no-print-directory -C $$d netlist >$$d/netlist.out; \
 	  tclsh $(BLOCK)/study/rt_hand.tcl $$d/build/netlist/timing.spice >$$d/hand.out; \
@@ -169,8 +172,7 @@ drift-share: setup
 # The copy's block netlist must hold M2 of comparator_h at 5u beside M1 at 10u before it is simulated.
 halved: setup
 	rm -rf build/halved
-	mkdir -p build/halved
-	git ls-files -z | xargs -0 cp --parents -t build/halved
+	$(call copy_tree,build/halved)
 	patch -s -d build/halved -p1 <tests/faults/halved_input_rule.patch
 	$(MAKE) --no-print-directory -C build/halved netlist
 	awk '/^\.subckt comparator_h /,/^\.ends/' build/halved/build/netlist/rc_oscillator.spice | \
@@ -179,12 +181,13 @@ halved: setup
 	grep -q '^XM2 .* w=5u l=2u ng=2 ' build/halved/pair.txt
 	cd build/halved && signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 0
 
-# The single bias pull-up against the stacked pair it replaced, on copies of the tree; a study, not part of CI.
+# The single bias pull-up against the stacked pair it replaced, and nersize check on two harsh
+# trees, on copies of the tree; a study, not part of CI. HARSH=1 runs the harsh trees alone.
 # Make's shell has no pipefail, so the study's status goes through a file to get past tee.
 convergence: setup
 	rm -rf build/convergence
 	mkdir -p build/convergence
-	{ tclsh $(BLOCK)/study/convergence.tcl 2>&1; echo $$? >build/convergence/status; } | tee build/convergence/study.out
+	{ tclsh $(BLOCK)/study/convergence.tcl $(if $(HARSH),--harsh) 2>&1; echo $$? >build/convergence/status; } | tee build/convergence/study.out
 	@test "$$(cat build/convergence/status)" = 0
 
 signoff: setup all

@@ -69,6 +69,10 @@ test check-option "an unknown option of the check is an error" -body {
     ::nersize::check::run $check_problem -corner tt
 } -returnCodes error -result {unknown option -corner}
 
+test check-netlist-text "the netlist text holds the element lines without the comment, the blank line and .end" -body {
+    ::nersize::check::netlist_text [dict create netlist [file join $::root tests cases netlist_text_comment.spice]]
+} -result "R1 in mid 10k\nR2 mid 0 10k"
+
 # command line
 
 proc nersize_cli {args} {
@@ -82,7 +86,7 @@ proc nersize_cli {args} {
 
 test check-cli-usage "a wrong call prints the usage line and exits non-zero" -body {
     list [nersize_cli] [nersize_cli size] [nersize_cli check a b]
-} -result {{2 {usage: nersize check PROBLEM [-pending FILE]}} {2 {usage: nersize check PROBLEM [-pending FILE]}} {2 {usage: nersize check PROBLEM [-pending FILE]}}}
+} -result [lrepeat 3 {2 {usage: nersize check PROBLEM [-pending FILE] [-report FOLDER]}}]
 
 test check-cli-missing "a missing problem file exits non-zero and names it" -body {
     nersize_cli check [file join $::root tests cases no_such_problem.tcl]
@@ -126,3 +130,71 @@ test check-halved "a halved input device fails the matched-pair rule with the si
     }
     set messages
 } -result {{match cmp_h_pair: w differs (xcmp_h.xm1 10u, xcmp_h.xm2 5u)}}
+
+# undecided runs
+
+test check-state "a device fails on a decided corner whatever is open, and is undecided where nothing fails" -body {
+    list [lindex [::nersize::check::device_state {{tt 0.05} {ss 0.3}} {ff}] 0] \
+        [lindex [::nersize::check::device_state {{tt 0.3} {ss 0.05}} {ff}] 0] \
+        [::nersize::check::device_state {{tt 0.3} {ss 0.2}} {ff}] \
+        [::nersize::check::device_state {{tt 0.2} {ss 0.3}} {}] \
+        [::nersize::check::device_state {} {tt ff}]
+} -result {fail fail {undecided {ss 0.2}} {pass {tt 0.2}} {undecided {{} {}}}}
+
+test check-state-empty "a device with no corner decided or open is an error" -body {
+    ::nersize::check::device_state {} {}
+} -returnCodes error -result {no corner decided or open}
+
+proc summary_case {undecided failed} {
+    set electrical {}
+    foreach item $failed {
+        lappend electrical [dict create device $item state fail least 0.05 worst_corner tt pass 0]
+    }
+    set result [dict create runs 4 electrical $electrical geometric {} \
+        undecided [lmap reason $undecided {dict create trip xcmp_h output trip corner ff reason $reason}]]
+    ::nersize::check::summary $result [::nersize::check::verdict $result {}]
+}
+
+test check-summary "the closing line counts failed rules and undecided runs" -body {
+    list [summary_case {} {}] [summary_case {stopped} {}] [summary_case {one two} {xa.xm1}]
+} -result {{check: 0 rules failed, 0 runs undecided of 4} {check: 0 rules failed, 1 runs undecided of 4} {check: 1 rules failed, 2 runs undecided of 4}}
+
+# The runs at the corner the kit lacks stop in ngspice.
+proc stop_check {order} {
+    set folder [file join $::root build tests check stop_$order]
+    file delete -force $folder
+    set here [pwd]
+    cd $::root
+    try {
+        set status [catch {exec tclsh [file join $::root nersize nersize] check tests/cases/problem_stop_$order.tcl \
+            -pending tests/cases/pending_no_rules -report $folder 2>@1} output options]
+    } finally {
+        cd $here
+    }
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    set report ""
+    set rows {}
+    if {[file exists [file join $folder report.md]]} {
+        set channel [open [file join $folder report.md]]
+        set report [read $channel]
+        close $channel
+        set channel [open [file join $folder report.csv]]
+        set rows [split [string trim [read $channel]] \n]
+        close $channel
+    }
+    # exec adds its own line after the output when the exit status is not 0
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    list $code [lindex $lines end] \
+        [regexp -line {^\| xcmp_h \| trip \| missing \| xcmp_h, output trip, at missing: stopped: .*section definition mos_missing not found.* \|$} $report] \
+        [regexp -all -line {^\| xcmp_h.xm[12] \| cmp_h_input \| xcmp_h trip \| (undecided \| -?[0-9]+|-?[0-9]+ \| undecided) \| tt \| -?[0-9]+ \| undecided \|$} $report] \
+        [llength [lsearch -all -regexp $rows {^run,xcmp_h,,trip,missing,,,,undecided,}]] \
+        [llength [lsearch -all -regexp $rows {^saturation,xcmp_h.xm[12],cmp_h_input,xcmp_h trip,tt,[0-9.]+,tt,}]]
+}
+
+test check-stop-first "a run that stops first in the plan is undecided, the other is judged, and the report is written" -body {
+    stop_check first
+} -result {1 {check: 0 rules failed, 1 runs undecided of 2} 1 2 1 2}
+
+test check-stop-last "a run that stops last in the plan is undecided, the other is judged, and the report is written" -body {
+    stop_check last
+} -result {1 {check: 0 rules failed, 1 runs undecided of 2} 1 2 1 2}

@@ -16,25 +16,31 @@ proc sim_case {name bench corner figure} {
 
 # nersize check
 
-test convergence-check-stopped "a check with two failed runs has two stops and no margins" -body {
-    check_case check_stopped.out
-} -result {stops 2 least {}}
+test convergence-check-stopped "a check with two stopped runs has two undecided runs and the margins it printed" -body {
+    set reading [check_case check_stopped.out]
+    list [dict get $reading stops] [dict get $reading least] [dict get $reading failed] [llength [dict get $reading undecided]]
+} -result {2 {429 xcmp_h.xm4 fast_hot} 0 2}
 
-test convergence-check-unconverged "a check with three searches that did not converge has three stops" -body {
-    check_case check_unconverged.out
-} -result {stops 3 least {}}
+test convergence-check-unconverged "a check with two unresolved trips and a low output-high run has three undecided runs" -body {
+    dict get [check_case check_unconverged.out] stops
+} -result 3
 
-test convergence-check-margins "a check with its margin table and broken rules has no stop" -body {
-    check_case check_margins.out
-} -result {stops 0 least {87 xcmp_l.xm3 fast_hot}}
+test convergence-check-margins "a check with its margin table and broken rules has no undecided run" -body {
+    set reading [check_case check_margins.out]
+    list [dict get $reading stops] [dict get $reading least] [dict get $reading failed]
+} -result {0 {87 xcmp_l.xm3 fast_hot} 2}
 
 test convergence-check-margins-reversed "the least margin is found with the table in the other order" -body {
-    check_case check_margins_reversed.out
-} -result {stops 0 least {87 xcmp_l.xm3 fast_hot}}
+    dict get [check_case check_margins_reversed.out] least
+} -result {87 xcmp_l.xm3 fast_hot}
 
-test convergence-check-garbled "a count of failed runs that is not a number fails" -body {
+test convergence-check-garbled "a count of undecided runs that is not a number fails" -body {
     check_case check_garbled.out
-} -returnCodes error -result {unread count of failed runs: 'nersize: error: check: two of 28 runs failed'}
+} -returnCodes error -result {unread closing line: 'check: 0 rules failed, two runs undecided of 28'}
+
+test convergence-check-short "a count of undecided runs that differs from the runs named fails" -body {
+    check_case check_short.out
+} -returnCodes error -result {2 runs undecided, with 1 undecided runs named}
 
 test convergence-check-empty "an empty output fails" -body {
     check_case check_empty.out
@@ -48,9 +54,72 @@ test convergence-check-unfinished "margins printed before every run is done fail
     check_case check_unfinished.out
 } -returnCodes error -result {the margin table came before all 28 runs were done}
 
-test convergence-check-planned "a count of failed runs out of another number of runs fails" -body {
-    ::convergence::check_stops "check: 28 runs planned\nnersize: error: check: 2 of 14 runs failed"
-} -returnCodes error -result {2 of 14 runs failed, but 28 were planned}
+test convergence-check-planned "a count of undecided runs out of another number of runs fails" -body {
+    ::convergence::check_stops "check: 28 runs planned\ncheck: 0 rules failed, 2 runs undecided of 14"
+} -returnCodes error -result {2 of 14 runs undecided, but 28 were planned}
+
+test convergence-check-no-closing "an output without its closing line fails" -body {
+    ::convergence::check_stops "check: 28 runs planned\ncheck: 28 of 28 runs done"
+} -returnCodes error -result {0 closing lines, not one}
+
+test convergence-check-error "a check that could not run fails with its message" -body {
+    ::convergence::check_stops "nersize: error: no trip bench"
+} -returnCodes error -result {nersize check did not run: no trip bench}
+
+# harsh trees
+
+proc harsh_case {name} {
+    ::convergence::harsh_reading [::convergence::read_file [convergence_case $name]] xcmp_h.xm4
+}
+
+test convergence-harsh-fails "a pushed device at 99 mV at tt with no undecided run passes the harsh tree" -body {
+    set reading [harsh_case harsh_fails.csv]
+    list $reading [::convergence::harsh_verdict [dict create cmp_h_mirror $reading]]
+} -result {{margin 0.0990 undecided {}} {}}
+
+test convergence-harsh-passes "a pushed device at 101 mV at tt is a miss" -body {
+    ::convergence::harsh_verdict [dict create cmp_h_mirror [harsh_case harsh_passes.csv]]
+} -result {{harsh cmp_h_mirror: the pushed device passes at tt with 101 mV}}
+
+test convergence-harsh-undecided "an undecided run is a miss that names the run, even where the device fails at tt" -body {
+    ::convergence::harsh_verdict [dict create cmp_h_mirror [harsh_case harsh_undecided.csv]]
+} -result {{harsh cmp_h_mirror: run xcmp_h trip at ff: xcmp_h, output trip, at ff: unresolved trip, the search ends between 1.942829 V (0.544) and 1.942828 V (0.485) after 10 sweeps, a step of 0.059 over 0.02}}
+
+test convergence-harsh-tt-open "a pushed device undecided at tt is a miss" -body {
+    ::convergence::harsh_verdict [dict create cmp_h_mirror [harsh_case harsh_tt_open.csv]]
+} -result {{harsh cmp_h_mirror: run xcmp_h trip at tt: stopped: w1/xcmp_h-trip-tt.sp: ngspice exited with status 1} {harsh cmp_h_mirror: the pushed device is undecided at tt}}
+
+test convergence-harsh-tree-undecided "a harsh tree that could not be read is a miss" -body {
+    ::convergence::harsh_verdict [dict create cmp_l_mirror undecided cmp_h_mirror [harsh_case harsh_fails.csv]]
+} -result {{harsh cmp_l_mirror is undecided}}
+
+test convergence-harsh-garbled "a garbled margin fails" -body {
+    harsh_case harsh_garbled.csv
+} -returnCodes error -result {margin of xcmp_h.xm4 at tt reads '0.09x9'}
+
+test convergence-harsh-no-header "a report.csv without its header fails" -body {
+    harsh_case harsh_no_header.csv
+} -returnCodes error -result {report.csv does not start with its header}
+
+test convergence-harsh-absent "a device the report does not hold fails" -body {
+    ::convergence::harsh_reading [::convergence::read_file [convergence_case harsh_fails.csv]] xcmp_l.xm4
+} -returnCodes error -result {report.csv has 0 rows of xcmp_l.xm4 at tt, not one}
+
+test convergence-size "both devices get the new width and length, and nothing else changes" -setup {
+    set sheet [file join [temporaryDirectory] pair.sch]
+    file copy -force [convergence_case pair.sch] $sheet
+} -body {
+    ::convergence::size $sheet {M1 M2} 0.8u 20u
+    set before [split [::convergence::read_file [convergence_case pair.sch]] \n]
+    set after [split [::convergence::read_file $sheet] \n]
+    set changed {}
+    foreach old $before new $after {
+        if {$old ne $new} {lappend changed {*}[regexp -inline {name=\S+ l=\S+ w=\S+} $new]}
+    }
+    set changed
+} -cleanup {
+    file delete $sheet
+} -result {{name=M1 l=20u w=0.8u} {name=M2 l=20u w=0.8u}}
 
 # signoff sim
 

@@ -98,10 +98,11 @@ test rules-match-message "the message names the group, the size and each member"
 # verdict against the pending list
 
 proc margin_entry {device least} {
-    dict create device $device least $least worst_corner ss pass [::nersize::rules::saturated $least]
+    set pass [::nersize::rules::saturated $least]
+    dict create device $device least $least worst_corner ss pass $pass state [expr {$pass ? "pass" : "fail"}] undecided {}
 }
 
-set verdict_result [dict create \
+set verdict_result [dict create runs 4 undecided {} \
     electrical [list [margin_entry xa.xm1 0.05] [margin_entry xa.xm2 0.30] [margin_entry xa.xm3 0.02]] \
     geometric [list [dict create group pair messages {{match pair: w differs (xa.xm1 10u, xa.xm2 5u)}}] \
         [dict create group mirror messages {}]]]
@@ -118,6 +119,14 @@ test rules-verdict-listed "a failing item on the pending list is listed, not fai
 test rules-verdict-stale "a passing item on the pending list must be removed" -body {
     dict get [::nersize::check::verdict $verdict_result {xa.xm2 {was 80 mV} mirror {was unequal} aged {later}}] stale
 } -result {{nersize:rules:xa.xm2 is listed in the pending list, but it passes} {nersize:rules:mirror is listed in the pending list, but it passes}}
+
+test rules-verdict-undecided "a device left undecided is neither failed nor stale, and is named with its open corners" -body {
+    set result $verdict_result
+    dict set result electrical [list [dict create device xa.xm4 least 0.3 worst_corner tt pass 0 state undecided undecided {ff}]]
+    dict set result undecided [list [dict create trip xa output trip corner ff reason "stopped: w1/xa-trip-ff.sp"]]
+    set verdict [::nersize::check::verdict $result {xa.xm4 {was 80 mV}}]
+    list [dict get $verdict failed] [dict get $verdict stale] [dict get $verdict open] [dict get $verdict undecided]
+} -result {{{match pair: w differs (xa.xm1 10u, xa.xm2 5u)}} {} {{xa.xm4: undecided at ff}} {{stopped: w1/xa-trip-ff.sp}}}
 
 test rules-pending-read "pending rows of the rules are read by item" -body {
     ::nersize::check::pending [file join $::root tests cases rules_pending]

@@ -43,6 +43,11 @@ test startup-just-inside "a final VBN 0.99 % above the normal point has started"
         "bias_ic tt: vbn_normal_v=0.8, idd_normal_ua=1.2, vbn_start_v=0, vbn_end_v=0.80792,"
 } -result {0 {{ramp fast_hot 1.0} {ramp fast_hot 100.0}}}
 
+# 0.83527 - 0.827 and 1 % of 0.827 come out as the same double
+test startup-at-tolerance "a final VBN exactly 1 % above the normal point has started" -body {
+    ::startup::started 0.83527 0.827
+} -result 1
+
 test startup-just-above "a final VBN 1.01 % above the normal point has not" -body {
     startup_verdict with_ic "bias_ic tt: vbn_normal_v=0.8, idd_normal_ua=1.2, vbn_start_v=0, vbn_end_v=0.8," \
         "bias_ic tt: vbn_normal_v=0.8, idd_normal_ua=1.2, vbn_start_v=0, vbn_end_v=0.80808,"
@@ -90,6 +95,11 @@ test startup-twice "a case printed twice is an error" -body {
     ::startup::cases {tt slow_cold fast_hot} {*}[startup_case with_ic "Not a sign-off." \
         "bias_ic tt: vbn_normal_v=0.8, vbn_end_v=0.8"]
 } -returnCodes error -match glob -result {*bias_ic tt is printed twice}
+
+test startup-note-first "a line that is not a run ahead of the runs is passed over and every run is read" -body {
+    set runs [::startup::read_runs [file join $::root tests cases startup note_first.out] bias_ramp]
+    list [dict keys $runs] [lmap case [dict keys $runs] {dict get $runs $case startup_vdd_v}]
+} -result {{{slow_cold 1.0} {slow_cold 100.0} {fast_hot 1.0} {fast_hot 100.0}} {2.5 1.1 3.6 0.9}}
 
 test startup-missing-file "a missing output file is an error" -body {
     ::startup::cases {tt} [file join [temporaryDirectory] none.out] {*}[lrange [startup_case] 1 end]

@@ -2,7 +2,8 @@ package require nersize
 
 # stand-in figures of one run
 proc trip_figures {level_a level_b {high ""}} {
-    set figures [dict create trip_ramp_a 1.0 trip_level_a $level_a trip_ramp_b 1.0 trip_level_b $level_b]
+    set figures [dict create trip_ramp_a 1.6521334 trip_level_a $level_a trip_ramp_b 1.6521317 trip_level_b $level_b \
+        trip_sweeps 6.0]
     if {$high ne ""} {dict set figures high_level $high}
     return $figures
 }
@@ -19,13 +20,13 @@ test trip-band-step "both ends within the band with a step of 0.01 pass" -body {
     list [trip_ending trip [trip_figures 0.505 0.495]] [trip_ending trip [trip_figures 0.495 0.505]]
 } -result {pass pass}
 
-test trip-step-wide "steps of 0.03, 0.021 and 0.53 fail, naming comparator, output and corner" -body {
+test trip-step-wide "steps of 0.03, 0.021 and 0.53 leave the trip unresolved, naming the run and its last bracket" -body {
     list [trip_ending trip [trip_figures 0.515 0.485]] [trip_ending trip [trip_figures 0.511 0.490]] \
         [trip_ending trip [trip_figures 0.53 0.0]]
 } -result [list \
-    {fail: xcmp_l, output trip, at slow_cold: convergence error, the search ends at levels 0.515 and 0.485 of the supply, a step of 0.030 over 0.02} \
-    {fail: xcmp_l, output trip, at slow_cold: convergence error, the search ends at levels 0.511 and 0.490 of the supply, a step of 0.021 over 0.02} \
-    {fail: xcmp_l, output trip, at slow_cold: convergence error, the search ends at levels 0.530 and 0.000 of the supply, outside 0.45 to 0.55}]
+    {fail: xcmp_l, output trip, at slow_cold: unresolved trip, the search ends between 1.652133 V (0.515) and 1.652132 V (0.485) after 6 sweeps, a step of 0.030 over 0.02} \
+    {fail: xcmp_l, output trip, at slow_cold: unresolved trip, the search ends between 1.652133 V (0.511) and 1.652132 V (0.490) after 6 sweeps, a step of 0.021 over 0.02} \
+    {fail: xcmp_l, output trip, at slow_cold: unresolved trip, the search ends between 1.652133 V (0.530) and 1.652132 V (0.000) after 6 sweeps, outside 0.45 to 0.55 of the supply}]
 
 test trip-band-edges "levels of 0.44, 0.449, 0.551 and 0.56 fail, 0.46 and 0.54 pass" -body {
     lmap level {0.44 0.449 0.46 0.54 0.551 0.56} {
@@ -109,29 +110,57 @@ test trip-margin-node "a V_DS that the model does not see at one end is an error
 } -returnCodes error -result {V_DS from the nodes is 0.6 V, the model's is 0.9 V}
 
 # the bench on stand-in cells
-proc trip_standin {cells drive} {
-    set folder [file join $::root build tests trip [file rootname [file tail $cells]]-$drive]
+proc trip_standin {cells drive {settings {}}} {
+    set tag [string map {" " "" = _ - m . p} [join $settings _]]
+    set folder [file join $::root build tests trip [file rootname [file tail $cells]]-$drive$tag]
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $::root blocks rc_oscillator benches trip.sp]]
     gets $channel
     set bench [read $channel]
     close $channel
+    set control [list .control "set trip_output = out" "set trip_drive = $drive"]
+    foreach {name value} $settings {lappend control "set $name = $value"}
     set deck [join [list "* trip bench on [file tail $cells]" ".lib cornerMOShv.lib mos_tt" ".param vdd=3.3" \
-        ".include [file normalize $cells]" .control "set trip_output = out" "set trip_drive = $drive" \
-        "save all" .endc $bench .end] \n]
-    set figures {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps}
+        ".include [file normalize $cells]" {*}$control "save all" .endc $bench .end] \n]
+    set figures {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps trip_misses trip_backs}
     if {$drive} {lappend figures high_level}
     set results [::nersize::pool::run trip-standin [list [dict create name standin deck $deck \
         figures $figures refuse $::nersize::check::refused]] -build $folder -cache [file join $folder cache]]
+    set channel [open [file join $folder trip-standin w1 standin.out]]
+    set ::trip_log [read $channel]
+    close $channel
     return [dict get $results standin]
+}
+
+# A chain of hv inverters from ramp to out, written at run time
+proc trip_chain {count} {
+    set lines [list "* trip: $count hv inverters in a row"]
+    set input ramp
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        set output [expr {$stage == $count ? "out" : "n$stage"}]
+        lappend lines "xp$stage $output $input vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1" \
+            "xn$stage $output $input 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1"
+        set input $output
+    }
+    set path [file join $::root build tests trip chain$count.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc trip_count {figures name} {
+    expr {int([dict get $figures $name])}
 }
 
 test trip-standin-inverter "three inverters' crossing ends within the band, at the ramp where it sits at mid-rail" -body {
     set figures [trip_standin [file join $::root tests cases trip_inverter.spice] 0]
     list [trip_ending trip $figures] [expr {[dict get $figures trip_ramp_a] < [dict get $figures trip_ramp_b]}] \
-        [expr {[dict get $figures trip_ramp_a] > 1.0 && [dict get $figures trip_ramp_a] < 2.3}]
-} -result {pass 1 1}
+        [expr {[dict get $figures trip_ramp_a] > 1.0 && [dict get $figures trip_ramp_a] < 2.3}] \
+        [trip_count $figures trip_sweeps] [trip_count $figures trip_misses] [trip_count $figures trip_backs]
+} -result {pass 1 1 3 0 0}
 
 test trip-standin-inverter-high "three inverters' output-high point reaches the rail" -body {
     set figures [trip_standin [file join $::root tests cases trip_inverter.spice] 1]
@@ -161,11 +190,49 @@ test trip-standin-second "the trip point of three inverters agrees within 0.1 mV
     expr {abs($middle - [dict get $sweep sweep crossing]) < 1e-4}
 } -result 1
 
-test trip-standin-schmitt "a Schmitt trigger, bistable near its threshold, stops the search with an error" -body {
-    set status [catch {trip_standin [file join $::root tests cases trip_schmitt.spice] 0} message]
-    set channel [open [file join $::root build tests trip trip_schmitt-0 trip-standin w1 standin.out]]
-    set log [read $channel]
-    close $channel
-    list $status [string match "*ngspice exited with status 1*" $message] \
-        [regexp -line {^error: sweep [2-6] of out starts below mid-rail$} $log]
-} -result {1 1 1}
+# A negative extra ends each refining sweep short of the crossing.
+test trip-standin-miss "three inverters with the extra at -0.5 miss, and the sweep run again finds the crossing within the band" -body {
+    set figures [trip_standin [file join $::root tests cases trip_inverter.spice] 0 {trip_extra -0.5}]
+    list [trip_ending trip $figures] [expr {[trip_count $figures trip_misses] >= 1}] \
+        [regexp -line {^sweep 2 of out has no point below mid-rail$} $::trip_log] \
+        [expr {[trip_count $figures trip_sweeps] <= 10}]
+} -result {pass 1 1 1}
+
+test trip-standin-sweep-cap "three inverters are resolved with the sweeps capped at 2 and unresolved at 1" -body {
+    set two [trip_standin [file join $::root tests cases trip_inverter.spice] 0 {trip_sweep_cap 2}]
+    set one [trip_standin [file join $::root tests cases trip_inverter.spice] 0 {trip_sweep_cap 1}]
+    list [trip_ending trip $two] [trip_count $two trip_sweeps] \
+        [string match "fail: *unresolved trip*after 1 sweeps*" [trip_ending trip $one]] [trip_count $one trip_sweeps]
+} -result {pass 2 1 1}
+
+test trip-standin-five "five inverters resolve, with every sweep wider than the ramp's resolution" -body {
+    set figures [trip_standin [trip_chain 5] 0]
+    list [trip_ending trip $figures] [trip_count $figures trip_sweeps] \
+        [string match "*narrower than the ramp's resolution*" $::trip_log]
+} -result {pass 4 0}
+
+test trip-standin-nine "nine inverters end unresolved with their bracket where the next sweep would fall below the ramp's resolution" -body {
+    set figures [trip_standin [trip_chain 9] 0]
+    list [string match "fail: xcmp_l, output trip, at slow_cold: unresolved trip, the search ends between * V (1.000) and * V (0.000) after 4 sweeps*" \
+            [trip_ending trip $figures]] \
+        [regexp -line {^the next sweep of out would be narrower than the ramp's resolution$} $::trip_log]
+} -result {1 1}
+
+test trip-standin-fifteen "fifteen inverters end unresolved and are reported, not stopped" -body {
+    set figures [trip_standin [trip_chain 15] 0]
+    list [string match "fail: *unresolved trip, the search ends between * V (1.000) and * V (*0.000) after * sweeps*" \
+        [trip_ending trip $figures]] [expr {[trip_count $figures trip_sweeps] <= 10}]
+} -result {1 1}
+
+# The fresh op anywhere in the trigger's window lands on the low branch, so
+# every step back starts low as well.
+test trip-standin-schmitt "a Schmitt trigger, bistable near its threshold, steps back three times and ends unresolved" -body {
+    set figures [trip_standin [file join $::root tests cases trip_schmitt.spice] 0]
+    list [string match "fail: *unresolved trip*after 5 sweeps*" [trip_ending trip $figures]] \
+        [trip_count $figures trip_backs] [llength [regexp -all -line -inline {^sweep [2-5] of out starts below mid-rail$} $::trip_log]]
+} -result {1 4 4}
+
+test trip-standin-back-cap "with the steps back capped at 2 the Schmitt trigger ends after 4 sweeps" -body {
+    set figures [trip_standin [file join $::root tests cases trip_schmitt.spice] 0 {trip_back_cap 2}]
+    list [string match "fail: *unresolved trip*after 4 sweeps*" [trip_ending trip $figures]] [trip_count $figures trip_backs]
+} -result {1 3}

@@ -111,8 +111,8 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
     lappend lines .endc ""
     lappend lines [join [lrange [split $bench_text \n] 1 end] \n]
 
-    # readout, from the sweep that ended the search or from the output-high op
-    set figures {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps}
+    # readout, from the last sweep that crossed or from the output-high op
+    set figures {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps trip_misses trip_backs}
     if {$output eq "high"} {
         lappend figures high_level
         lappend lines .control {setplot $high_plot}
@@ -144,9 +144,10 @@ proc ::nersize::check::deck {problem trip output corner devices shifts} {
     return [list [join $lines \n]\n [concat $figures $printed]]
 }
 
-# Judges how a run's search ended, as an error that names the run. The two ends
-# of a trip run's final bracket must both lie within 0.45 to 0.55 of the supply
-# and within 0.02 of each other, and an output-high run must reach 0.9.
+# Judges how a run's search ended, as an error that gives its reason. The two
+# ends of a trip run's last bracket must both lie within 0.45 to 0.55 of the
+# supply and within 0.02 of each other, or the trip is unresolved. An
+# output-high run must reach 0.9.
 proc ::nersize::check::ending {trip output corner figures} {
     set run "$trip, output $output, at $corner"
     if {$output eq "high"} {
@@ -159,16 +160,17 @@ proc ::nersize::check::ending {trip output corner figures} {
     }
     set level_a [dict get $figures trip_level_a]
     set level_b [dict get $figures trip_level_b]
-    set step [expr {abs($level_a - $level_b)}]
+    set bracket [format "between %.7g V (%.3f) and %.7g V (%.3f) after %d sweeps" \
+        [dict get $figures trip_ramp_a] $level_a [dict get $figures trip_ramp_b] $level_b \
+        [expr {int([dict get $figures trip_sweeps])}]]
     foreach level [list $level_a $level_b] {
         if {$level < 0.45 || $level > 0.55} {
-            error [format "%s: convergence error, the search ends at levels %.3f and %.3f of the supply, outside 0.45 to 0.55" \
-                $run $level_a $level_b]
+            error "$run: unresolved trip, the search ends $bracket, outside 0.45 to 0.55 of the supply"
         }
     }
+    set step [expr {abs($level_a - $level_b)}]
     if {$step > 0.02} {
-        error [format "%s: convergence error, the search ends at levels %.3f and %.3f of the supply, a step of %.3f over 0.02" \
-            $run $level_a $level_b $step]
+        error [format "%s: unresolved trip, the search ends %s, a step of %.3f over 0.02" $run $bracket $step]
     }
 }
 
@@ -192,6 +194,20 @@ proc ::nersize::check::end_margin {model index output figures} {
         }
     }
     return $least
+}
+
+# A device's rule from its margins at the decided corners and the corners left
+# open, as the state and the worst corner and margin. A failure at a decided
+# corner stands whatever the open corners would give.
+proc ::nersize::check::device_state {pairs open} {
+    if {![llength $pairs]} {
+        if {![llength $open]} {error "no corner decided or open"}
+        return [list undecided [list "" ""]]
+    }
+    set worst [::nersize::rules::worst $pairs]
+    if {![::nersize::rules::saturated [lindex $worst 1]]} {return [list fail $worst]}
+    if {[llength $open]} {return [list undecided $worst]}
+    return [list pass $worst]
 }
 
 # Plans, runs and judges the saturation margins. Options: -corners, -groups, -shifts, -job.
@@ -242,59 +258,75 @@ proc ::nersize::check::run {problem args} {
             dict set plan $name [list $trip $output [dict get $corner name] $devices]
         }
     }
-    set results [::nersize::pool::run [dict get $options -job] $runs]
+    set outcome [::nersize::pool::outcomes [dict get $options -job] $runs]
 
-    # endings first, then margins by group, device and corner
-    set errors {}
-    dict for {name entry} $plan {
-        lassign $entry trip output corner devices
-        if {[catch {ending $trip $output $corner [dict get $results $name]} message]} {
-            lappend errors $message
-        }
-    }
-    if {[llength $errors]} {
-        error "[dict get $options -job]: [llength $errors] of [llength $runs] runs did not converge\n[join $errors \n]"
-    }
+    # A run that stopped, ended unresolved or cannot be read is undecided, and
+    # none of its margins count.
+    set undecided {}
     set margins {}
     set trips {}
     dict for {name entry} $plan {
         lassign $entry trip output corner devices
-        set figures [dict get $results $name]
+        set run [dict create trip $trip output $output corner $corner]
+        set said "$trip, output $output, at $corner"
+        if {[dict exists $outcome failed $name]} {
+            lappend undecided [dict merge $run [dict create reason "$said: stopped: [dict get $outcome failed $name]"]]
+            continue
+        }
+        set figures [dict get $outcome results $name]
         set point [dict create]
-        foreach key {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps high_level} {
+        foreach key {trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps trip_misses trip_backs high_level} {
             if {[dict exists $figures $key]} {dict set point $key [dict get $figures $key]}
         }
+        if {[catch {ending $trip $output $corner $figures} message]} {
+            dict set point unresolved 1
+            dict set trips [list $trip $output] $corner $point
+            lappend undecided [dict merge $run [dict create reason $message]]
+            continue
+        }
         dict set trips [list $trip $output] $corner $point
+        set leasts {}
         set index 0
         foreach device $devices {
             incr index
             set model [dict get [::nersize::problem::device $problem $device] model]
             if {[catch {end_margin $model $index $output $figures} least]} {
-                error "$device at $corner: $least"
+                lappend undecided [dict merge $run [dict create reason "$said: $device: $least"]]
+                set leasts {}
+                break
             }
+            dict set leasts $device $least
+        }
+        dict for {device least} $leasts {
             dict set margins [list $trip $output $device] $corner $least
         }
     }
 
     set electrical {}
     dict for {name group} $groups {
+        set key [list [dict get $group trip] [dict get $group output]]
         foreach device [dict get $group devices] {
+            set points [expr {[dict exists $margins [list {*}$key $device]] ? [dict get $margins [list {*}$key $device]] : {}}]
             set pairs {}
-            set points [dict get $margins [list [dict get $group trip] [dict get $group output] $device]]
+            set open {}
             foreach corner $corners {
                 set corner_name [dict get $corner name]
-                lappend pairs [list $corner_name [dict get $points $corner_name margin]]
+                if {[dict exists $points $corner_name]} {
+                    lappend pairs [list $corner_name [dict get $points $corner_name margin]]
+                } else {
+                    lappend open $corner_name
+                }
             }
-            set worst [::nersize::rules::worst $pairs]
+            lassign [device_state $pairs $open] state worst
             lappend electrical [dict create device $device group $name trip [dict get $group trip] \
-                output [dict get $group output] margins $pairs points $points \
+                output [dict get $group output] margins $pairs points $points undecided $open \
                 worst_corner [lindex $worst 0] least [lindex $worst 1] \
-                pass [::nersize::rules::saturated [lindex $worst 1]]]
+                state $state pass [expr {$state eq "pass"}]]
         }
     }
 
     return [dict create corners [lmap corner $corners {dict get $corner name}] \
-        electrical $electrical trips $trips runs [llength $runs]]
+        electrical $electrical trips $trips runs [llength $runs] undecided $undecided]
 }
 
 # Matched groups with the sizes that differ, read from the netlist alone
@@ -323,27 +355,42 @@ proc ::nersize::check::pending {path} {
     return $rows
 }
 
-# Splits the failures into those listed as pending and those not, and finds
-# listed items that pass.
+# Splits the failures into those listed as pending and those not, finds listed
+# items that pass, and names the undecided runs and the rules they leave open.
 proc ::nersize::check::verdict {result pending} {
     set failed {}
+    set failed_items {}
     set listed {}
     set stale {}
+    set open {}
     set items {}
     foreach entry [dict get $result electrical] {
         set item [dict get $entry device]
         lappend items $item
-        if {[dict get $entry pass]} continue
+        if {[dict get $entry state] eq "undecided"} {
+            lappend open "$item: undecided at [join [dict get $entry undecided] {, }]"
+        }
+        if {[dict get $entry state] ne "fail"} continue
         set message [format "%s: saturation margin %.0f mV at %s, below %.0f mV" $item \
             [expr {1000 * [dict get $entry least]}] [dict get $entry worst_corner] \
             [expr {1000 * $::nersize::rules::least_margin}]]
-        if {[dict exists $pending $item]} {lappend listed $message} else {lappend failed $message}
+        if {[dict exists $pending $item]} {
+            lappend listed $message
+        } else {
+            lappend failed $message
+            lappend failed_items $item
+        }
     }
     foreach entry [dict get $result geometric] {
         set item [dict get $entry group]
         lappend items $item
         foreach message [dict get $entry messages] {
-            if {[dict exists $pending $item]} {lappend listed $message} else {lappend failed $message}
+            if {[dict exists $pending $item]} {
+                lappend listed $message
+            } else {
+                lappend failed $message
+                if {$item ni $failed_items} {lappend failed_items $item}
+            }
         }
     }
     dict for {item reason} $pending {
@@ -357,5 +404,13 @@ proc ::nersize::check::verdict {result pending} {
         }
         if {!$fails} {lappend stale "nersize:rules:$item is listed in the pending list, but it passes"}
     }
-    return [dict create failed $failed listed $listed stale $stale]
+    set undecided [lmap run [dict get $result undecided] {dict get $run reason}]
+    return [dict create failed $failed failed_items $failed_items listed $listed stale $stale \
+        undecided $undecided open $open]
+}
+
+# The closing line, which scripts read for both counts
+proc ::nersize::check::summary {result verdict} {
+    format "check: %d rules failed, %d runs undecided of %d" [llength [dict get $verdict failed_items]] \
+        [llength [dict get $result undecided]] [dict get $result runs]
 }

@@ -189,12 +189,14 @@ proc ::nersize::pool::readable {state pipe} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set reason "ngspice exited with status [lindex $code 2]"
+            set said [lsearch -inline -regexp [split $output \n] {(?i)\merror\M}]
+            if {$said ne ""} {append reason " ('[string trim $said]')"}
         } else {
             set reason "ngspice failed: $message"
         }
-        dict lappend pool errors "$deck: $reason, see $log"
+        dict set pool errors $name "$deck: $reason, see $log"
     } elseif {[catch {figures $deck $output [dict get $run figures] [refused $run]} figures]} {
-        dict lappend pool errors $figures
+        dict set pool errors $name $figures
     } else {
         dict set pool results $name $figures
         set channel [open [dict get $pool cached $name] w]
@@ -222,7 +224,7 @@ proc ::nersize::pool::dispatch {state} {
         dict set pool idle $idle
         # a deck that cannot be started counts as a failed run
         if {[catch {start $state $worker $run} message]} {
-            dict lappend pool errors "[dict get $run name]: $message"
+            dict set pool errors [dict get $run name] "[dict get $run name]: $message"
             dict lappend pool idle $worker
             progress $state
         }
@@ -235,6 +237,16 @@ proc ::nersize::pool::dispatch {state} {
 # Runs a list of {name deck figures} dicts under build/nersize/JOB and returns
 # name -> figures. Any failed run is an error that names its deck.
 proc ::nersize::pool::run {job runs args} {
+    set outcome [outcomes $job $runs {*}$args]
+    set errors [dict values [dict get $outcome failed]]
+    if {[llength $errors]} {
+        error "$job: [llength $errors] of [llength $runs] runs failed\n[join $errors \n]"
+    }
+    return [dict get $outcome results]
+}
+
+# As run, but a failed run is kept as name -> message beside the results
+proc ::nersize::pool::outcomes {job runs args} {
     set options [dict merge [dict create -build build/nersize \
         -cache [file join build nersize cache] -digests [file join build nersize digests]] $args]
     foreach key [dict keys $options] {
@@ -281,7 +293,7 @@ proc ::nersize::pool::run {job runs args} {
             set saved [read $channel]
             close $channel
             if {[catch {figures $output $saved [dict get $run figures] [refused $run]} figures]} {
-                dict lappend pool errors $figures
+                dict set pool errors $name $figures
             } else {
                 dict set pool results $name $figures
             }
@@ -310,11 +322,7 @@ proc ::nersize::pool::run {job runs args} {
     }
     unset ::nersize::pool::finished($state)
 
-    set errors [dict get $pool errors]
-    set results [dict get $pool results]
+    set outcome [dict create results [dict get $pool results] failed [dict get $pool errors]]
     unset pool
-    if {[llength $errors]} {
-        error "$job: [llength $errors] of [llength $runs] runs failed\n[join $errors \n]"
-    }
-    return $results
+    return $outcome
 }

@@ -2,7 +2,9 @@
 * The caller places the block's cells at the top level, sets trip_output (the
 * net of the judged comparator's OUT) and trip_drive (0 at the trip point, 1
 * with the output driven high), and saves every node and the device figures it
-* reads, before this control block runs.
+* reads, before this control block runs. It may set trip_extra, the part of a
+* bracket that the next sweep runs past it (0.01 when unset), and the caps
+* trip_sweep_cap (10) and trip_back_cap (3).
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcoarse ramp fine 0
@@ -40,6 +42,26 @@ let trip_sweeps = 0
 let lift = 0
 let shifted = 0
 let high_level = 0
+let extra = 0.01
+let sweep_cap = 10
+let back_cap = 3
+let reach = 0
+let low_base = 0
+let low_span = 0
+let misses = 0
+let backs = 0
+let crossed = 0
+let trip_misses = 0
+let trip_backs = 0
+if $?trip_extra
+  let extra = $trip_extra
+end
+if $?trip_sweep_cap
+  let sweep_cap = $trip_sweep_cap
+end
+if $?trip_back_cap
+  let back_cap = $trip_back_cap
+end
 
 * ends of the search
 op
@@ -66,25 +88,41 @@ end
 let base = start
 let span = stop - start
 
-* dc sweeps of 1000 steps and then of 2000 steps, each from a fresh op at the
-* last point of the sweep before that lies within 5 % of the supply from the
-* high rail, to just past that sweep's first point below mid-rail, which the
-* rounding of the printed span and step could otherwise miss. They stop once the
-* output steps by at most 0.002 of the supply across the bracket, or after six
-* sweeps. A fresh op near mid-rail can miss the latch's state and need the
-* transient op, so every point near the trip is reached along one branch.
-repeat 6
+* dc sweeps of 1000 steps over the whole range and then of 2000 steps. Each
+* later sweep starts from a fresh op at the last point of the sweep before that
+* lies within 5 % of the supply from the high rail, and runs a little past that
+* sweep's first point below mid-rail. A sweep follows one branch from its start,
+* so no point near the trip is solved afresh, where a fresh op near mid-rail can
+* miss the latch's state and need the transient op.
+* The fresh op at a sweep's start can land within tolerance of the sweep before
+* yet on a curve that crosses elsewhere, and a path of fine steps can cross later
+* than a coarse one. A sweep that then finds no point below mid-rail is run again
+* from its start with twice its span, but never past the far end of the last
+* sweep that crossed. A sweep that starts below mid-rail is run again from 1, 10
+* and then 100 of its spans further back.
+* The search stops once the output steps by at most 0.002 of the supply across
+* a bracket after the first sweep, after ten sweeps of any kind, or where a sweep
+* would span less than 2e-12 of the supply. A double holds the ramp to about
+* 2e-16 of itself, so 2000 steps of a narrower sweep fall between representable
+* voltages, and one such sweep had not ended after 28 minutes.
+* Positions are taken from v(fine), because on a nine-inverter chain v(ramp)
+* strayed from base plus v(fine) by about 1e-12 V, more than a late sweep's span.
+let reach = stop
+while stage < sweep_cap
+  if abs(span) < 2e-12 * top
+    echo "the next sweep of $trip_output would be narrower than the ramp's resolution"
+    break
+  end
   let stage = stage + 1
   alter vcoarse dc = base
   let count = 2000
-  if stage = 1
+  if crossed = 0
     let count = 1000
   end
   let step = span / count
   set span_text = "$&span"
   set step_text = "$&step"
   dc vfine 0 $span_text $step_text
-  set trip_plot = "$curplot"
   let count = length(v(ramp))
   let index = 0
   let first_low = -1
@@ -100,33 +138,62 @@ repeat 6
     end
     let index = index + 1
   end
+
+  * low start: step back
   if first_low = 0
-    echo "error: sweep $&stage of $trip_output starts below mid-rail"
-    quit 1
+    echo "sweep $&stage of $trip_output starts below mid-rail"
+    if backs = 0
+      let low_base = base
+      let low_span = span
+    end
+    let backs = backs + 1
+    let trip_backs = trip_backs + 1
+    if backs > back_cap
+      break
+    end
+    let base = low_base - low_span * 10 ^ (backs - 1)
+    let span = reach - base
+    continue
   end
+
+  * miss: twice the span, up to the far end of the last sweep that crossed
   if first_low < 0
-    echo "error: sweep $&stage of $trip_output has no point below mid-rail"
-    quit 1
+    echo "sweep $&stage of $trip_output has no point below mid-rail"
+    let misses = misses + 1
+    if abs(base + span - reach) <= 1e-3 * abs(span)
+      let reach = stop
+    end
+    let span = 2 * span
+    if abs(span) > abs(reach - base)
+      let span = reach - base
+    end
+    continue
   end
+
+  let crossed = crossed + 1
+  let backs = 0
+  set trip_plot = "$curplot"
   let trip_a = first_low - 1
   let trip_b = first_low
+  let trip_ramp_a = base + v(fine)[trip_a]
+  let trip_ramp_b = base + v(fine)[trip_b]
+  let trip_level_a = v($trip_output)[trip_a] / top
+  let trip_level_b = v($trip_output)[trip_b] / top
   let drop = v($trip_output)[trip_a] - v($trip_output)[trip_b]
-  if stage > 1
+  let reach = base + span
+  if crossed > 1
     if drop <= 0.002 * top
       break
     end
   end
-  let base = v(ramp)[restart]
-  let span = 1.01 * (v(ramp)[first_low] - base)
+  let span = (1 + extra) * (v(fine)[first_low] - v(fine)[restart])
+  let base = base + v(fine)[restart]
 end
 
-* ends of the final bracket
-let trip_ramp_a = v(ramp)[trip_a]
-let trip_ramp_b = v(ramp)[trip_b]
-let trip_level_a = v($trip_output)[trip_a] / top
-let trip_level_b = v($trip_output)[trip_b] / top
+* last bracket
 let trip_sweeps = stage
-print trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps
+let trip_misses = misses
+print trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps trip_misses trip_backs
 
 * output high: 20 mV past the trip point, on the side of the start
 if $trip_drive = 1

@@ -16,6 +16,13 @@ namespace eval ::convergence {
     }
     variable scales {0.7 1.3}
 
+    # Each matched mirror pushed into triode with both devices at one new size, so the
+    # match rule holds and the saturation rule fails at tt on the device named
+    variable harsh {
+        cmp_h_mirror {cell comparator_h devices {M3 M4} w 0.8u l 20u pushed xcmp_h.xm4}
+        cmp_l_mirror {cell comparator_l devices {M3 M4} w 0.6u l 32u pushed xcmp_l.xm4}
+    }
+
     variable recorded {
         crossing    {label "osc ff_bcs_cold_3v0, no nudge" figure freq_mhz}
         temperature {label "temperature ff, three rhigh units" figure drift_pct}
@@ -49,48 +56,91 @@ proc ::convergence::write_file {path text} {
 
 # Output reading
 
-# Stops of one nersize check and the least margin it printed. A check stops when a run
-# fails, and then prints no margins. Its exit status cannot tell a stop from a broken rule.
+# Undecided runs of one nersize check and the least margin it printed, from its
+# closing line "check: N rules failed, M runs undecided of R"
 proc ::convergence::check_stops {text} {
     set planned {}
     set done {}
-    set failed {}
+    set closing {}
+    set undecided {}
     set margins {}
     foreach line [split $text \n] {
         if {[regexp {^check: (\d+) runs planned$} $line -> count]} {lappend planned $count}
         if {[regexp {^check: (\d+) of (\d+) runs done$} $line -> count of] && $count == $of} {
             lappend done $count
         }
-        # a search that ends outside its band stops the run as surely as ngspice does
-        if {[string match "*runs failed*" $line] || [string match "*runs did not converge*" $line]} {
-            if {![regexp {(?:^|: )check: (\d+) of (\d+) runs (?:failed|did not converge)$} $line -> count of]} {
-                error "unread count of failed runs: '[string trim $line]'"
+        if {[string match "check: * rules failed, *" $line]} {
+            if {![regexp {^check: (\d+) rules failed, (\d+) runs undecided of (\d+)$} $line -> failed count of]} {
+                error "unread closing line: '[string trim $line]'"
             }
-            lappend failed [list $count $of]
+            lappend closing [list $failed $count $of]
         }
+        if {[regexp {^run undecided: (.+)$} $line -> reason]} {lappend undecided $reason}
         if {[string match "*least margin*" $line]} {
             if {![regexp {^(\S+)\s+least margin\s+(-?\d+) mV at (\S+)$} $line -> device margin corner]} {
                 error "unread margin line: '[string trim $line]'"
             }
             lappend margins [list $margin $device $corner]
         }
+        if {[regexp {^nersize: error: (.+)$} $line -> message]} {error "nersize check did not run: $message"}
     }
     if {[llength $planned] != 1} {error "no single line with the number of planned runs"}
     set planned [lindex $planned 0]
-
-    if {[llength $failed]} {
-        if {[llength $failed] > 1} {error "[llength $failed] counts of failed runs"}
-        lassign [lindex $failed 0] count of
-        if {$of != $planned} {error "$count of $of runs failed, but $planned were planned"}
-        if {$count < 1 || $count > $of} {error "$count of $of runs failed"}
-        if {[llength $margins]} {error "a count of failed runs beside a margin table"}
-        return [dict create stops $count least {}]
+    if {[llength $closing] != 1} {error "[llength $closing] closing lines, not one"}
+    lassign [lindex $closing 0] failed count of
+    if {$of != $planned} {error "$count of $of runs undecided, but $planned were planned"}
+    if {$count > $of} {error "$count of $of runs undecided"}
+    if {[llength $undecided] != $count} {
+        error "$count runs undecided, with [llength $undecided] undecided runs named"
     }
-
-    if {![llength $margins]} {error "neither a count of failed runs nor a margin table"}
     if {$done ne $planned} {error "the margin table came before all $planned runs were done"}
-    set least [lindex [lsort -integer -index 0 $margins] 0]
-    return [dict create stops 0 least $least]
+    set least {}
+    if {[llength $margins]} {set least [lindex [lsort -integer -index 0 $margins] 0]}
+    return [dict create stops $count least $least failed $failed undecided $undecided]
+}
+
+# The pushed device's margin at tt and the undecided runs, from a check's report.csv
+proc ::convergence::harsh_reading {text device} {
+    package require csv
+    set lines [split [string trim $text] \n]
+    set head {rule item group judged_at corner value worst_corner least result reason}
+    if {[::csv::split [lindex $lines 0]] ne $head} {error "report.csv does not start with its header"}
+    set margin {}
+    set seen 0
+    set undecided {}
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $head]} {error "unread report.csv line: '$line'"}
+        lassign $fields rule item group judged_at corner value
+        if {$rule eq "run"} {
+            lappend undecided "$item $judged_at at $corner: [lindex $fields end]"
+        } elseif {$rule eq "saturation" && $item eq $device && $corner eq "tt"} {
+            incr seen
+            if {$value ne "" && ![string is double -strict $value]} {error "margin of $device at tt reads '$value'"}
+            set margin $value
+        }
+    }
+    if {$seen != 1} {error "report.csv has $seen rows of $device at tt, not one"}
+    return [dict create margin $margin undecided $undecided]
+}
+
+# Misses of the harsh trees: tree -> reading, where a reading that could not be made is 'undecided'
+proc ::convergence::harsh_verdict {harsh} {
+    set misses {}
+    dict for {tree reading} $harsh {
+        if {$reading eq "undecided"} {
+            lappend misses "harsh $tree is undecided"
+            continue
+        }
+        foreach run [dict get $reading undecided] {lappend misses "harsh $tree: run $run"}
+        set margin [dict get $reading margin]
+        if {$margin eq ""} {
+            lappend misses "harsh $tree: the pushed device is undecided at tt"
+        } elseif {[::nersize::rules::saturated $margin]} {
+            lappend misses [format "harsh %s: the pushed device passes at tt with %.0f mV" $tree [expr {1000 * $margin}]]
+        }
+    }
+    return $misses
 }
 
 # One signoff sim run line of a bench at a corner: {1 MESSAGE} for a stop,
@@ -184,19 +234,24 @@ proc ::convergence::verdict {resized recorded} {
 
 # Trees
 
+# Index of a device's instance line in a sheet
+proc ::convergence::sheet_line {sheet lines device} {
+    set hits {}
+    set index 0
+    foreach line $lines {
+        if {[string match "C *" $line] && [string first "\{name=$device " $line] >= 0} {lappend hits $index}
+        incr index
+    }
+    if {[llength $hits] != 1} {error "$sheet holds [llength $hits] instances $device, not one"}
+    return [lindex $hits 0]
+}
+
 # Scales w= of the named instances of a sheet and returns device -> new width
 proc ::convergence::resize {sheet devices scale} {
     set lines [split [read_file $sheet] \n]
     set widths {}
     foreach device $devices {
-        set hits {}
-        set index 0
-        foreach line $lines {
-            if {[string match "C *" $line] && [string first "\{name=$device " $line] >= 0} {lappend hits $index}
-            incr index
-        }
-        if {[llength $hits] != 1} {error "$sheet holds [llength $hits] instances $device, not one"}
-        set index [lindex $hits 0]
+        set index [sheet_line $sheet $lines $device]
         set line [lindex $lines $index]
         if {![regexp { w=([0-9.]+)u } $line -> width]} {error "$device of $sheet has no w in um"}
         set width [format %gu [expr {$width * $scale}]]
@@ -206,6 +261,22 @@ proc ::convergence::resize {sheet devices scale} {
     }
     write_file $sheet [join $lines \n]
     return $widths
+}
+
+# Sets w= and l= of the named instances of a sheet
+proc ::convergence::size {sheet devices width length} {
+    set lines [split [read_file $sheet] \n]
+    foreach device $devices {
+        set index [sheet_line $sheet $lines $device]
+        set line [lindex $lines $index]
+        if {![regexp { w=[0-9.]+u } $line] || ![regexp { l=[0-9.]+u } $line]} {
+            error "$device of $sheet has no w and l in um"
+        }
+        regsub { w=[0-9.]+u } $line " w=$width " line
+        regsub { l=[0-9.]+u } $line " l=$length " line
+        lset lines $index $line
+    }
+    write_file $sheet [join $lines \n]
 }
 
 proc ::convergence::netlist_instance {circuits cell device} {
@@ -241,14 +312,15 @@ proc ::convergence::pull_up {tree side} {
     }
 }
 
-# The tracked files are copied once, so that every tree is made from the same files even
-# while the working tree changes during the run.
+# The sources are copied once, so that every tree is made from the same files even
+# while the working tree changes during the run. tar rather than git ls-files, so that
+# an exported tree serves as well as a clone.
 proc ::convergence::snapshot {} {
     variable folder
     set tracked [file join $folder tracked]
     file delete -force $tracked
     file mkdir $tracked
-    exec git ls-files -z | xargs -0 cp --parents -t $tracked
+    exec tar -C . --exclude=./build --exclude=./.git -cf - . | tar -C $tracked -xf -
 }
 
 # A copy of the tracked files, the baseline with the stacked pull-up
@@ -294,6 +366,29 @@ proc ::convergence::resized {side group scale} {
         blocks/rc_oscillator/problem.tcl] $log]
     if {$code ni {0 1}} {error "nersize check exited with status $code, see $log"}
     return [dict merge [check_stops [read_file $log]] [dict create widths $widths]]
+}
+
+proc ::convergence::harsh_tree {name} {
+    variable harsh
+    set entry [dict get $harsh $name]
+    set tree [copy harsh-$name mended]
+    size [file join $tree blocks/rc_oscillator/schematic/[dict get $entry cell].sch] \
+        [dict get $entry devices] [dict get $entry w] [dict get $entry l]
+    netlists $tree mended
+    set widths {}
+    foreach device [dict get $entry devices] {dict set widths $device [dict get $entry w]}
+    exported_widths $tree [dict get $entry cell] $widths
+
+    set log [file join $tree check.out]
+    set code [status [list env -C $tree [info nameofexecutable] nersize/nersize check \
+        blocks/rc_oscillator/problem.tcl] $log]
+    if {$code ni {0 1}} {error "nersize check exited with status $code, see $log"}
+    set stops [check_stops [read_file $log]]
+    set reading [harsh_reading [read_file [file join $tree build nersize check report.csv]] [dict get $entry pushed]]
+    if {[llength [dict get $reading undecided]] != [dict get $stops stops]} {
+        error "the report lists [llength [dict get $reading undecided]] undecided runs, the output [dict get $stops stops]"
+    }
+    return [dict merge $reading [dict create failed [dict get $stops failed]]]
 }
 
 proc ::convergence::crossing {side} {
@@ -376,8 +471,10 @@ proc ::convergence::margin_text {least} {
     return "$margin $device $corner"
 }
 
-proc ::convergence::main {} {
+# parts: all, or harsh for the harsh trees alone
+proc ::convergence::main {{parts all}} {
     variable root
+    variable harsh
     variable folder
     variable sides
     variable groups
@@ -397,6 +494,22 @@ proc ::convergence::main {} {
             say "error: $message"
             return 1
         }
+    }
+
+    # harsh trees
+    set readings {}
+    foreach name [dict keys $harsh] {
+        if {[catch {harsh_tree $name} reading]} {
+            say "harsh $name: undecided: $reading"
+            dict set readings $name undecided
+            continue
+        }
+        dict set readings $name $reading
+        say "harsh $name: [dict get $reading failed] rules failed, [llength [dict get $reading undecided]] runs undecided"
+    }
+    if {$parts eq "harsh"} {
+        harsh_table $readings
+        return [finish [harsh_verdict $readings]]
     }
 
     # recorded stops
@@ -488,8 +601,36 @@ proc ::convergence::main {} {
         say [format "%-36s %-10s %-10s" $bench [dict get $entry mended] [dict get $entry baseline]]
     }
 
-    set misses [verdict $resized $stops]
+    harsh_table $readings
+
+    set misses [concat [verdict $resized $stops] [harsh_verdict $readings]]
     foreach message $undecided {lappend misses "undecided: $message"}
+    return [finish $misses]
+}
+
+proc ::convergence::harsh_table {readings} {
+    variable harsh
+    say ""
+    say "Harsh trees: the mended tree with one mirror pushed into triode, judged by nersize check"
+    say [format "%-14s %-12s %-12s %10s %8s %10s" tree "w/l" pushed "tt margin" failed undecided]
+    dict for {name reading} $readings {
+        set entry [dict get $harsh $name]
+        if {$reading eq "undecided"} {
+            set cells {undecided - -}
+        } else {
+            set margin [dict get $reading margin]
+            set cells [list [expr {$margin eq "" ? "undecided" : [format "%.0f mV" [expr {1000 * $margin}]]}] \
+                [dict get $reading failed] [llength [dict get $reading undecided]]]
+        }
+        say [format "%-14s %-12s %-12s %10s %8s %10s" $name [dict get $entry w]/[dict get $entry l] \
+            [dict get $entry pushed] {*}$cells]
+        if {$reading ne "undecided"} {
+            foreach run [dict get $reading undecided] {say "  undecided: $run"}
+        }
+    }
+}
+
+proc ::convergence::finish {misses} {
     say ""
     foreach message $misses {say "miss: $message"}
     if {[llength $misses]} {
@@ -501,7 +642,12 @@ proc ::convergence::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::convergence::main} status]} {
+    set parts [expr {[lindex $argv 0] eq "--harsh" ? "harsh" : "all"}]
+    if {[llength $argv] > 1 || ([llength $argv] && $parts ne "harsh")} {
+        ::convergence::say "usage: convergence.tcl ?--harsh?"
+        exit 2
+    }
+    if {[catch {::convergence::main $parts} status]} {
         ::convergence::say "error: $status"
         exit 1
     }

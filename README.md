@@ -19,7 +19,7 @@ make test       # set-up, netlists and the project's own tests
 |---|---|
 | `make bench-pool` | the speedup of nersize's run pool |
 | `make crossings` | the osc bench at 14 crossings of the process, passive, supply and temperature ranges and at two points at 0 degC |
-| `make convergence` | `nersize check` on resized trees, the recorded stops and nudged osc runs, on the tree and on the tree with the old stacked start-up |
+| `make convergence` | `nersize check` on resized trees, the recorded stops and nudged osc runs, on the tree and on the tree with the old stacked start-up, and on two harsh trees with a mirror in triode (`HARSH=1` runs those alone) |
 | `make period` | loop delays and ramp turning points at tt, for the hand check of the period |
 | `make timing-dc` | R_T, the divider and its tap ratios at DC at tt, and R_T by hand from the kit's figures |
 | `make drift-share` | the temperature drift at tt, ss and ff and the frequency at the seven corners, for 0, 2, 3, 4 and 5 rhigh units in R_T |
