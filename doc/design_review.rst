@@ -189,7 +189,7 @@ Design review findings
      - On a tree with a comparator's mirror sized into triode, the trip search of comparator_h at ff stopped with "sweep 3 of rst has no point below mid-rail", and nersize check then wrote no report although its other runs broke the rule at tt by about 300 mV. A fresh op within tolerance had moved the crossing by about 8 uV against a 1 % extra of 1 uV. Nine inverters in a row stopped with a sweep that started below mid-rail.
      - serious
      - A sweep that misses is run again from its start with twice its span, up to the far end of the last sweep that crossed, a low start steps back 1, 10 and 100 spans, every sweep counts against a cap of ten, and a search that cannot meet DR-35's rule ends unresolved with its bracket. nersize check always writes its report, lists stopped and unresolved runs as undecided and exits 1 on them, and closes with "check: N rules failed, M runs undecided of R".
-     - ``trip-standin-miss``, ``trip-standin-sweep-cap``, ``trip-standin-five``, ``trip-standin-nine``, ``trip-standin-fifteen``, ``trip-standin-schmitt``, ``trip-standin-back-cap``, ``check-stop-first``, ``check-stop-last``, ``check-state`` and ``check-summary``, and the two harsh trees of ``make convergence HARSH=1``.
+     - ``trip-standin-miss``, ``trip-standin-sweep-cap``, ``trip-standin-floor``, ``trip-standin-five``, ``trip-standin-nine``, ``trip-standin-fifteen``, ``trip-standin-schmitt``, ``trip-standin-back-cap``, ``check-stop-first``, ``check-stop-last``, ``check-state`` and ``check-summary``, and the two harsh trees of ``make convergence HARSH=1``.
 
 The findings, their failing cases and the figures in them are those of the plan's review ("Design review of the first plan", its first to sixth reviews, its review of the landed R_T change and the held-out cases run again after the repairs of DR-34 and DR-35), and the plan is "nersize and its first block". A serious finding would give a wrong figure or verdict, or leave a row or a check unable to run. A minor one costs time or leaves a stale example, with no wrong result. Tests are named as in ``tests/*.test`` and targets as in the Makefile. A finding that is fixed in the plan only has its fix written into the plan and nothing in the tree yet. Where a row of ``signoff/pending`` covers it, that row is named, and it stands until the fix is built. The measured duty of the halved copy is in the notes on the oscillator ("RC relaxation oscillator", Halved input device).
 

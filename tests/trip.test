@@ -205,6 +205,17 @@ test trip-standin-sweep-cap "three inverters are resolved with the sweeps capped
         [string match "fail: *unresolved trip*after 1 sweeps*" [trip_ending trip $one]] [trip_count $one trip_sweeps]
 } -result {pass 2 1 1}
 
+test trip-standin-floor "a floor just above the third sweep's span ends three inverters' search after two sweeps, and one just below lets it run" -body {
+    trip_standin [file join $::root tests cases trip_inverter.spice] 0
+    if {![regexp -line {^sweep 3 of out from \S+ V over (\S+) V$} $::trip_log -> span]} {error "no third sweep in the log"}
+    set above [trip_standin [file join $::root tests cases trip_inverter.spice] 0 [list trip_floor [expr {1.001 * $span / 3.3}]]]
+    set above_log $::trip_log
+    set below [trip_standin [file join $::root tests cases trip_inverter.spice] 0 [list trip_floor [expr {0.999 * $span / 3.3}]]]
+    list [trip_count $above trip_sweeps] [string match "*narrower than the ramp's resolution*" $above_log] \
+        [trip_count $below trip_sweeps] [string match "*narrower than the ramp's resolution*" $::trip_log] \
+        [trip_ending trip $below]
+} -result {2 1 3 0 pass}
+
 test trip-standin-five "five inverters resolve, with every sweep wider than the ramp's resolution" -body {
     set figures [trip_standin [trip_chain 5] 0]
     list [trip_ending trip $figures] [trip_count $figures trip_sweeps] \

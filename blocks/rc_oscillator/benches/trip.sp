@@ -3,8 +3,9 @@
 * net of the judged comparator's OUT) and trip_drive (0 at the trip point, 1
 * with the output driven high), and saves every node and the device figures it
 * reads, before this control block runs. It may set trip_extra, the part of a
-* bracket that the next sweep runs past it (0.01 when unset), and the caps
-* trip_sweep_cap (10) and trip_back_cap (3).
+* bracket that the next sweep runs past it (0.01 when unset), the caps
+* trip_sweep_cap (10) and trip_back_cap (3), and trip_floor (2e-12), the least
+* span of a sweep as a fraction of the supply.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcoarse ramp fine 0
@@ -45,6 +46,7 @@ let high_level = 0
 let extra = 0.01
 let sweep_cap = 10
 let back_cap = 3
+let floor = 2e-12
 let reach = 0
 let low_base = 0
 let low_span = 0
@@ -61,6 +63,9 @@ if $?trip_sweep_cap
 end
 if $?trip_back_cap
   let back_cap = $trip_back_cap
+end
+if $?trip_floor
+  let floor = $trip_floor
 end
 
 * ends of the search
@@ -109,11 +114,12 @@ let span = stop - start
 * strayed from base plus v(fine) by about 1e-12 V, more than a late sweep's span.
 let reach = stop
 while stage < sweep_cap
-  if abs(span) < 2e-12 * top
+  if abs(span) < floor * top
     echo "the next sweep of $trip_output would be narrower than the ramp's resolution"
     break
   end
   let stage = stage + 1
+  echo "sweep $&stage of $trip_output from $&base V over $&span V"
   alter vcoarse dc = base
   let count = 2000
   if crossed = 0

@@ -6,7 +6,7 @@ The library is the Tcl package `layout` 0.1. It reads netlists through nersize's
 
 ## Pieces
 
-Most of the library is plain Tcl that plans positions. Only `finger_shapes`, `place_finger`, `paint_rect`, the label procedures and `write_gds` talk to Magic.
+Most of the library is plain Tcl that plans positions. Eleven procedures call Magic's commands themselves. Five are general (`open_cell`, `write_gds`, `paint_rect`, `net_label` and `layer_bbox`), two handle the transistors (`finger_shapes` and `place_finger`) and four the passives (`resistor_shapes`, `place_resistor`, `capacitor_shapes` and `place_capacitor`). Every other procedure that draws, such as `tap_ring`, `route_row`, `draw_chain` or `capacitor_array`, goes through them. Note that the planning procedures (`plan_row`, `resistor_chain` and those that find a row's terminals) also read device geometry from `finger_shapes` or `resistor_shapes`, so the first request for a size runs the kit's generator in Magic, and later ones come from a cache.
 
 | Procedure | Draws or returns | From |
 |---|---|---|
@@ -82,7 +82,7 @@ A cap_cmim is placed at its centre and reports its two plates, with the Metal5 b
 
 ![The bias cell](pictures/bias.png)
 
-The bias cell is the beta multiplier of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/bias.tcl` in a box of 88.55 by 33.28 um. signoff gives its area as 2946.9 um2 and its wiring capacitance as 144.5 fF (the clean-clone CI run of f53c685).
+The bias cell is the beta multiplier of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/bias.tcl`. Its GDS spans 88.55 by 33.28 um, and signoff gives its area as 2946.9 um2, which is that box, and its wiring capacitance as 144.5 fF (the clean-clone CI run of f53c685). `write_gds` prints a smaller box, 88.28 by 33.28 um, because Magic's box ends on the east at the diffusion of the resistor's ring, and Magic's GDS output then grows the thick gate oxide 0.27 um past it (and pSD 0.03 um). Both boxes start on the west at the NWell and span the VSS and VDD straps from south to north. These sizes are from `make layout` at 18a83c3, with the GDS's layers read in KLayout.
 
 The resistor's serpentine fills the south of the cell inside its own p+ ring. It holds R1 to R5 (0.5u/84u each) from VSS at the east end of the lowest unit up to s at the west end of the highest, with a dummy unit on VSS below and above. The NMOS rows sit above it in p+ rings whose west sides line up. The first row is the pair, dummy, XM2, XM2, XM1, XM2, XM2, dummy, so XM1 shares XM2's centroid. The second holds the start-up devices XM7 and XM8. The PMOS mirror (dummy, XM3, XM4, XM4, XM3, dummy) and the start-up pull-up XM5 sit above them in n+ rings in one NWell. XM5 is a single straight gate of 0.3 by 80 um along the top of the cell, nearly as long as the resistor below it. We left it unfolded, because an 80 um channel can only be folded into series devices, and the start-up study rules out a stack (DR-34). XC1 fills the east corner beside the NMOS rows. Its bottom plate drops onto the ring below on three via stacks, and VBN's Metal4 line runs from VBN's spine past the top plate's TopVia1 to the pin on the east edge, under the plate. Every N+ area outside the NWell lies inside a p+ ring, within 5 um of its nearest side (LU.b asks for 20 um).
 
@@ -103,7 +103,7 @@ and the picture above is that generated file.
 
 ### Extracted against hand values
 
-`make bias-layout` extracts the cell with `signoff extract`, measures the resistance from s to VSS in ngspice at tt with s at 1 V and the other pins at 0 V, sums every wiring capacitor with one end on VBN, and sets both against hand values (`blocks/rc_oscillator/study/bias_layout.tcl`). The figures are from `make bias-layout` on a clone of f53c685.
+`make bias-layout` extracts the cell with `signoff extract`, measures the resistance from s to VSS in ngspice at tt with s at 1 V and the other pins at 0 V, sums every wiring capacitor with one end on VBN, and sets both against hand values (`blocks/rc_oscillator/study/bias_layout.tcl`). The figures are from `make bias-layout` on a clone of f53c685, and the run on the tree of 18a83c3 gives the same ones.
 
 | Figure | Extracted | Hand | Difference |
 |---|---|---|---|
@@ -112,11 +112,11 @@ and the picture above is that generated file.
 
 The resistor's hand value takes the five units as drawn (84.0 by 0.5 um, the size Magic reads back), 260 Ohm/sq, the kit's width offset of 12 nm and 35 Ohm um at each end, which is how the kit models the schematic's units (213.982 kOhm in ngspice). The plain sheet figure, 5 x 260 Ohm x 84 / 0.5 = 218.4 kOhm, is 2.0 % higher because it leaves out the width offset. The extracted units carry postsim=1, which takes 9 Ohm off each end (90 Ohm in all), and Magic adds 167 Ohm of wiring on the path (four joins of 30.7 Ohm, 27.7 Ohm from s to the first unit and about 17 Ohm in VSS), so the extracted value lies 77 Ohm above the schematic's. The transistors on s are off in this measurement and change it by less than 0.01 ppm.
 
-The capacitance's hand value takes VBN's area and perimeter on each layer, traced through the GDS by `blocks/rc_oscillator/study/net_geometry.py`, with the area and perimeter coefficients of Magic's extraction file to the substrate, and counts the 11.5 um2 of the Metal4 line under the capacitor's bottom plate with the Metal4 to Metal5 coefficient (0.77 fF). The gate poly over active and the top plate over the MIM are left to the device models. The 14.2 fF that Magic finds beyond it has three parts:
+The capacitance's hand value takes VBN's area and perimeter on each layer, traced through the GDS by `blocks/rc_oscillator/study/net_geometry.py`, with the area and perimeter coefficients of Magic's extraction file to the substrate, and counts the 11.5 um2 of the Metal4 line under the capacitor's bottom plate with the Metal4 to Metal5 coefficient (0.77 fF). The gate poly over active and the top plate over the MIM are left to the device models. The 14.21 fF that Magic finds beyond it has three parts, which the study's report (`build/bias_layout/bias_layout.md`) lists:
 
-- 5.25 fF is gate poly over active. The kit's extraction file gives its poly area coefficient to every poly type, the gate types included, so Magic counts the 60 um2 of gate that VBN drives as wiring, although the transistor model already holds that capacitance. A scratch Magic run on XM7's gate alone showed the same 16 um2 at 87.4 aF/um2.
-- 5.19 fF is sidewall and fringe coupling to x, st and s, which the hand value does not model.
-- 3.6 fF is the fringe from the TopMetal1 top plate's edges down to the bottom plate, found by extracting a scratch copy without the plate.
+- 5.25 fF is gate poly over active. The kit's extraction file gives its poly area coefficient to every poly type, the gate types included, so Magic counts the 60 um2 of gate that VBN drives as wiring at 87.433 aF/um2, although the transistor model already holds that capacitance. A scratch Magic run on XM7's gate alone showed the same 16 um2 at 87.4 aF/um2.
+- 5.19 fF goes to other nets beyond their overlaps. Of it, 4.99 fF is sidewall and fringe coupling to x, st and s, which the hand value does not model, and 0.20 fF goes to seven floating nets, one inside each rppd unit (the five and the two dummies), which the extraction ties down with Rfloat.
+- 3.77 fF is the rest, on VSS and VDD. Extracting a scratch copy without the top plate put 3.6 fF of it on the fringe from the TopMetal1 top plate's edges down to the bottom plate. We have not traced the other 0.17 fF.
 
 The 21.6 fF that VBN has to VDD comes mostly from XM5's 80 um gate contact over the NWell (about 11 fF). Against XC1's 0.49 pF all of it is small.
 
@@ -124,7 +124,7 @@ The start-up deck of `docs/rc_oscillator.md` also runs on the extracted netlist,
 
 ## Tests
 
-`tests/layout.test`, `tests/layout_rows.test` and `tests/layout_shapes.test` load the package into a child interpreter in which Magic's commands (`box`, `paint`, `label`, `port`, `select`, `load`, `cellname`, `gds` and the kit's generator calls) are stubs that record each call (`tests/magic_stubs.tcl`). The row tests replace the kit's finger with a fake one of active 0.9 + L by W + 0.6 um, so every expected coordinate was worked out by hand from the spacing values above. The cases cover finger widths, plain and matched rows with dummies (two and four fingers each, unequal counts in both orders), row planning, stacking of like and unlike kinds, spine placement and spacing, stubs and tracks, spines with their vias, label spots, ports and rails, both ring kinds, the reading of a finger's boxes from stubbed Magic shapes, finger placement, a whole cell and the GDS write. `tests/layout_passives.test` does the same for the resistors and capacitors, with the kit's rppd of 0.5 by 84 um and cap_cmim of 18 by 18 um as stubbed shapes: the turn of a unit, chains started on either side with their dummies and joins, unequal unit lengths, the capacitor and its arrays, the marks, the reading of passives from a netlist, the centroid row, rows aligned west and the edge straps. `tests/marks.test` builds small GDS files in KLayout and runs `marks.py` on them, with strips just under and just over the 0.31 um gap that it closes, and every malformed input failing with the GDS left as it was. What the stubs cannot show is whether the kit's generator and Magic paint what the plan asks for. That is judged by DRC, LVS and extraction in `signoff run` on the built cells.
+`tests/layout.test`, `tests/layout_rows.test` and `tests/layout_shapes.test` load the package into a child interpreter in which Magic's commands (`box`, `paint`, `label`, `port`, `select`, `load`, `cellname`, `drc`, `gds`, `clockwise` and the kit's generator calls) are stubs that record each call (`tests/magic_stubs.tcl`). The row tests replace the kit's finger with a fake one of active 0.9 + L by W + 0.6 um, so every expected coordinate was worked out by hand from the spacing values above. The cases cover finger widths, plain and matched rows with dummies (two and four fingers each, unequal counts in both orders), row planning, stacking of like and unlike kinds, spine placement and spacing, stubs and tracks, spines with their vias, label spots, ports and rails, both ring kinds, the reading of a finger's boxes from stubbed Magic shapes, finger placement, a whole cell and the GDS write. `tests/layout_passives.test` does the same for the resistors and capacitors, with the kit's rppd of 0.5 by 84 um and cap_cmim of 18 by 18 um as stubbed shapes: the turn of a unit, chains started on either side with their dummies and joins, unequal unit lengths, the capacitor and its arrays, the marks, the reading of passives from a netlist, the centroid row, rows aligned west and the edge straps. `tests/marks.test` builds small GDS files in KLayout and runs `marks.py` on them, with strips just under and just over the 0.31 um gap that it closes, and every malformed input failing with the GDS left as it was. What the stubs cannot show is whether the kit's generator and Magic paint what the plan asks for. That is judged by DRC, LVS and extraction in `signoff run` on the built cells.
 
 `make layout-mutants` (`tools/layout_mutants.py`) applies each of the 14 survivors of the library's mutant draw with seed 20261225 to a copy of the tree and runs `layout.test`, `layout_rows.test` and `layout_shapes.test` on it. At 349259c all 14 fail at least one case, and they still do on the tree with the passives (`make layout-mutants` on a clone of f53c685), where the survivors sit on moved lines. One of them (`$left_b == 1` in `matched_row`) used to loop forever, so `matched_row` now takes exactly as many steps as the two devices have fingers.
 

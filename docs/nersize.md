@@ -32,7 +32,9 @@ In the block's file, every input pair, mirror and tail of the two comparators is
 
 ## Running the check
 
-`make rules` runs `tclsh nersize/nersize check blocks/rc_oscillator/problem.tcl`, and `make test` runs it after the tcltest cases, so CI does too. The command prints the planned number of runs and then each run as it completes. It also prints the least margin of every device with its corner, and it writes `build/nersize/check/report.md` and `report.csv`. It exits non-zero when a rule fails, unless `signoff/pending` lists the item as `nersize:rules:ITEM`, where ITEM is the device (for the margin) or the group (for a matched group). A listed item that passes is an error too, so that its row gets removed. `-pending FILE` names another list.
+`make rules` runs `tclsh nersize/nersize check blocks/rc_oscillator/problem.tcl`, and `make test` runs it after the tcltest cases, so CI does too. The command prints the planned number of runs and then each run as it completes. It also prints the least margin of every device with its corner, and it writes `build/nersize/check/report.md` and `report.csv` (`-report FOLDER` puts them elsewhere). A failed rule fails the command unless `signoff/pending` lists the item as `nersize:rules:ITEM`, where ITEM is the device (for the margin) or the group (for a matched group). A listed item that passes is an error too, so that its row gets removed. `-pending FILE` names another list.
+
+A run that stops (an ngspice error, the transient-op fallback or a missing figure) or whose trip is unresolved is undecided. It gives no margin, and the rules of its devices are undecided at that comparator and corner. The report is written all the same, with every undecided run listed with its comparator, output state, corner and reason, and every other run is judged as usual. A device that fails at a decided corner fails whatever its undecided corners would give. The command exits 1 when a rule fails or a run is undecided, and its last line always reads "check: N rules failed, M runs undecided of R", so that a script can read both counts.
 
 Matched groups are judged from the netlist alone, before any run starts, so a group that differs is printed even if a simulation then fails.
 
@@ -40,11 +42,18 @@ Matched groups are judged from the netlist alone, before any run starts, so a gr
 
 An oscillator has no operating point, so the rules are judged in a DC bench that breaks the loop at `ramp`. nersize writes one deck for each comparator, output state and corner. Each deck has the corner's model sections, temperature and supply, then the block's netlist, and then the body of the top subcircuit placed at the top level, so that `ramp` can be driven from outside. It then sets the control variables `trip_output` (the net on the comparator's OUT port) and `trip_drive`, saves every node with the `vdss` and `vds` of each judged device, and applies any `delvto` shifts with `alter`. The bench (`blocks/rc_oscillator/benches/trip.sp`) follows, and nersize's readout comes last.
 
-The bench first solves the block with the ramp at 0 V and at VDD, and stops with an error unless the output lies on opposite sides of mid-rail there. It then sweeps the ramp with `dc`, starting from the end where the output is high. The first sweep has 1000 steps over the whole range, and every later one has 2000 steps. Each later sweep starts at the last point of the sweep before whose output lies within 5 % of the supply from the high rail, and it ends just past that sweep's first point below mid-rail. The sweeps stop once the output steps by no more than 0.002 of the supply across the last bracket, or after six sweeps. The two points of that bracket are the trip point's ends a (output above mid-rail) and b (below). A fixed ramp voltage would not do, because a few millivolts of offset rail the first stage and flip its margins.
+The bench first solves the block with the ramp at 0 V and at VDD, and stops with an error unless the output lies on opposite sides of mid-rail there. It then sweeps the ramp with `dc`, starting from the end where the output is high. The first sweep has 1000 steps over the whole range, and every later one has 2000 steps. Each later sweep starts from a fresh op at the last point of the sweep before whose output lies within 5 % of the supply from the high rail, and it runs 1 % past that sweep's first point below mid-rail (the control variable `trip_extra`, 0.01 by default). The search stops once the output steps by no more than 0.002 of the supply across a bracket after the first sweep. The two points of the last bracket are the trip point's ends a (output above mid-rail) and b (below). A fixed ramp voltage would not do, because a few millivolts of offset rail the first stage and flip its margins. We use dc sweeps rather than separate `op` runs because each point of a sweep starts from the one before. The search thus follows one branch from a point where the output is high and the latch is held, and it never solves afresh near mid-rail, where a fresh op can miss the latch's state and need the transient op.
 
-We use dc sweeps rather than a bisection of separate `op` runs because of the latch. Each `op` starts afresh, and near the trip point the comparator's output sits at mid-rail on one of the latch's inputs while the other input is low. A fresh solve there often failed gmin and source stepping, and ngspice then fell back to its transient op, whose final state is no DC solution. At slow_cold one such state of `comparator_l` had VL 23 uV low and `qb` a few millivolts off its rail, and the old bisection ended on it. In a scratch copy of that deck we solved twelve ramp voltages 10 nV apart near the trip point. Five of them needed the fallback, and with the logic cell taken out all twelve converged by gmin stepping. A dc sweep starts each point from the one before, so the search follows one branch of the circuit from a point where the judged output is high and holds the latch in one state, and it never solves afresh near mid-rail. Tighter tolerances did not help, because reltol of 1e-5, or itl1 raised to 2000, still left 5 of the 12 solves on the fallback. The sweep also does away with a limit of the bisection. A value passed through a control variable keeps only six digits, so the bisection's bracket had been set by that rounding rather than by its 40 halvings. Now every point is read from the sweep's own vectors, and `alter` takes full-precision vectors.
+The fresh op at a sweep's start is only as good as ngspice's tolerance, so the next sweep can follow a curve that crosses a few microvolts away from the one before. A path of fine steps can also cross later than a coarse one, because each step starts from the last solution and keeps its small error. On `comparator_h` with its mirror pushed into triode (the harsh tree of the convergence study in `docs/rc_oscillator.md`), a 2000-step sweep from one fresh op at ff crossed 10 uV later than a sweep of 1.27 uV steps from the same op, while the 1 % extra covered only 0.7 uV (scratch copies of the ff trip deck, run while this search was built). Two cases are handled.
 
-A search counts only if it is a DC solution throughout. A run whose output contains ngspice's "Transient op started" fails, and nersize gives no margin from it. Both ends of a trip run's final bracket must lie within 0.45 to 0.55 of the supply and within 0.02 of each other. Any other ending is a convergence error that names the comparator, output state and corner. With the output high, the ramp is moved 20 mV past end a, further toward the start of the search, and solved afresh, and the output must then reach at least 0.9 of the supply. Neither the band nor the step applies to those runs. `tests/trip.test` holds these judgements just inside and just past each edge, and runs the bench on two stand-in circuits. Three hv inverters in a row end within the band. A CMOS Schmitt trigger, which is bistable near its threshold, stops the search with an error.
+- A sweep that finds no point below mid-rail is run again from its start with twice its span, but never past the far end of the last sweep that crossed (and, if it already reached that, to the end of the range). On the harsh tree at ff this takes five sweeps with one miss and ends at 0.501 and 0.499 of the supply. Repeating the missed sweep straight to the far end of the sweep before, with its coarse steps, crossed early again, so the next sweep missed from the same start and the search ran in a loop until the cap (a scratch run of the same deck).
+- A sweep that starts below mid-rail is run again from 1, 10 and then 100 of its own spans further back, toward the high side, and a fourth low start ends the search. A sweep narrows the bracket about a thousandfold, so a start set too far back costs about one more sweep.
+
+Every sweep counts against the cap of ten, whether it crossed, missed or started low, so the cap stays a count of ngspice sweeps. A normal search takes three or four, and one miss adds two (the miss and its wider repeat). The search also ends where the next sweep would span less than 2e-12 of the supply, because a double holds the ramp voltage to about 2e-16 of itself, so 2000 steps of a narrower sweep fall between representable voltages. One such sweep on a nine-inverter chain had not ended after 28 minutes. Positions are read from the swept source (`v(fine)`) rather than from `v(ramp)`, which strayed from it by about 1e-12 V on that chain. `trip_sweep_cap`, `trip_back_cap` and `trip_floor` set the two caps and the floor for tests, and each sweep's start and span are echoed into the run's output.
+
+A search counts only if it is a DC solution throughout. A run whose output contains ngspice's "Transient op started" stops, and nersize gives no margin from it. Both ends of a trip run's last bracket must lie within 0.45 to 0.55 of the supply and within 0.02 of each other. Any other ending is an unresolved trip, reported with the last bracket's ramp voltages and levels and the number of sweeps. With the output high, the ramp is moved 20 mV past end a, further toward the start of the search, and solved afresh, and the output must then reach at least 0.9 of the supply. Neither the band nor the step applies to those runs, so an output-high run whose search ended unresolved takes its point from the last bracket and is judged by the 0.9 check alone.
+
+`tests/trip.test` holds these judgements just inside and just past each edge, and runs the bench on stand-in circuits. Three hv inverters in a row end within the band in three sweeps, and with `trip_extra` at -0.5 they miss and the wider repeat finds the crossing. Five inverters resolve in four sweeps. With the floor set just above the span of their third sweep, the search of three inverters ends after two sweeps, and just below it runs all three. Nine and fifteen inverters switch within a few picovolts of ramp, so their search reaches the floor after four sweeps and ends unresolved with a bracket from 1.000 to 0.000 of the supply. A CMOS Schmitt trigger is bistable near its threshold, so every fresh op in its window lands low. It steps back three times and ends unresolved after five sweeps.
 
 The readout takes each device's four node voltages and PSP's `vdss` and `vds` at both ends a and b (at the single point for an output-high run). The margin at a corner is the lesser of the two ends. It is V_DS from the node voltages minus abs(vdss). A V_DS that differs from the model's own by more than 1 mV is an error, because it means that a node was mapped wrongly.
 
@@ -66,7 +75,7 @@ The goal is a speedup of at least 0.8 times the core count and a cached rerun un
 
 ## An example report
 
-This excerpt of `build/nersize/check/report.md` is from `make rules` at commit 6f422cc, with margins in mV. It shows the rows of `comparator_h` and the least margin of the block, that of the NMOS mirror of `comparator_l` at fast_hot. In that run every one of the 18 devices passed and every one of the 12 matched groups was equal, and no run needed the transient op.
+This excerpt of `build/nersize/check/report.md` is from `make rules` in the clean-clone CI run of commit ae2715d, with margins in mV. It shows the rows of `comparator_h` and the least margin of the block, that of the NMOS mirror of `comparator_l` at fast_hot. In that run every one of the 18 devices passed, every one of the 13 matched groups was equal, and no run was undecided. The margins are those of commit 6f422cc to the millivolt.
 
 | Device | Group | Judged at | tt | ss | ff | sf | fs | slow_cold | fast_hot | Worst corner | Least | Result |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|---:|---|
@@ -78,12 +87,12 @@ This excerpt of `build/nersize/check/report.md` is from `make rules` at commit 6
 | xcmp_h.xm7 | cmp_h_load | xcmp_h output high | 3092 | 3098 | 3085 | 3091 | 3094 | 2829 | 3323 | slow_cold | 2829 | pass |
 | xcmp_l.xm3 | cmp_l_sources | xcmp_l trip | 509 | 549 | 468 | 532 | 485 | 617 | 360 | fast_hot | 360 | pass |
 
-The trip points follow, each with the output level at ends a and b of the final bracket as a fraction of the supply. Every search ended within 0.4985 to 0.5016 of the supply, with at most 0.0017 between its two ends. The searches of `comparator_h` took four sweeps and those of `comparator_l` three.
+The trip points follow, each with the output level at ends a and b of the last bracket as a fraction of the supply and the number of sweeps. Every search ended within 0.498 to 0.502 of the supply, and none missed or stepped back. The searches of `comparator_h` took four sweeps and those of `comparator_l` three, at every corner.
 
 | Comparator | tt | ss | ff | sf | fs | slow_cold | fast_hot |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| xcmp_h | 2.1998 (0.501, 0.500) | 2.1999 (0.501, 0.499) | 2.1997 (0.501, 0.499) | 2.1998 (0.501, 0.500) | 2.1998 (0.502, 0.500) | 1.9998 (0.500, 0.499) | 2.3997 (0.501, 0.499) |
-| xcmp_l | 1.0999 (0.500, 0.499) | 1.0999 (0.501, 0.499) | 1.1000 (0.502, 0.500) | 1.0999 (0.501, 0.499) | 1.1000 (0.500, 0.499) | 1.0000 (0.501, 0.500) | 1.1999 (0.500, 0.499) |
+| xcmp_h | 2.1998 (0.500, 0.499) 4 | 2.1999 (0.501, 0.499) 4 | 2.1997 (0.501, 0.499) 4 | 2.1998 (0.501, 0.499) 4 | 2.1998 (0.500, 0.499) 4 | 1.9998 (0.500, 0.498) 4 | 2.3997 (0.502, 0.500) 4 |
+| xcmp_l | 1.0999 (0.501, 0.499) 3 | 1.0999 (0.501, 0.499) 3 | 1.1000 (0.501, 0.499) 3 | 1.0999 (0.502, 0.500) 3 | 1.1000 (0.501, 0.499) 3 | 1.0000 (0.500, 0.498) 3 | 1.1999 (0.500, 0.499) 3 |
 
 With the ramp 20 mV past each trip point, every output read 1.000 of the supply.
 

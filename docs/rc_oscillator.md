@@ -21,13 +21,15 @@ Every device is an sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh or cap_cmim, and ever
 
 ## Bias
 
-The comparators were sized for a VBN made by 1 uA in a 2u/4u hv NMOS diode. Their loop delay is about a tenth of the period, so the bias current must not follow the supply. A resistor from VDD into that diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row, so we use a beta multiplier instead. Its diode XM1 is a 1u/4u device at 0.5 uA, which has the current density of the comparators' reference and so gives nearly the same VBN at half the current. XM2 is four such fingers with 214.0 kOhm of rppd in its source, and the PMOS mirror XM3 and XM4 closes the loop. The resistor is five 0.5u/84u units, each 260 Ohm/sq x 84/0.512 + 140 Ohm = 42.80 kOhm by hand from the kit's sheet resistance, width offset and end resistance. The op of the start-up study's .ic deck (below) gives VBN = 0.7835 V and 1.144 uA for the whole cell at tt and 3.3 V. A DC sweep of the cell with its earlier two-device pull-up (a scratch deck, not committed) moved VBN by 2.3 mV from 3.0 to 3.6 V.
+The bias cell is a beta multiplier that gives VBN to both comparators. Its diode XM1 is a 1u/4u hv NMOS, and XM2 is four such fingers with 214.0 kOhm of rppd in its source. The PMOS mirror XM3 and XM4 (2u/4u each, as two fingers of 1u/4u) forces the same current, about 0.5 uA, through both. XM2 then runs at a quarter of XM1's current density and needs less gate-source voltage, and the difference lies across the resistor, so the current is set by the resistor and the 4:1 ratio rather than by the supply. The resistor is five 0.5u/84u units, each 260 Ohm/sq x 84/0.512 + 140 Ohm = 42.80 kOhm by hand from the kit's sheet resistance, width offset and end resistance. XM1 has the current density of the 1 uA, 2u/4u diode for which the comparators were sized, so it gives nearly the same VBN at half the current. XC1 (0.49 pF) decouples VBN from the comparators' edges.
 
-A beta multiplier also has a state with no current at all. The start-up branch leaves it. XM5, one 0.3u/80u PMOS from VDD, pulls the node `st` up weakly, and XM8 (1u/1u) then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. XM5's gate sits on VBN rather than on VSS, so its current falls once the bias runs. At the normal point the branch carries 0.196 uA at tt (0.147 uA at slow_cold, 0.220 uA at fast_hot), 17 % of the cell's 1.144 uA, with `st` at 9 mV and XM8 below 0.1 nA. XC1 (0.49 pF) decouples VBN from the comparators' edges.
+A beta multiplier also has a state with no current at all, and the start-up branch leaves it. XM5, one 0.3u/80u PMOS from VDD, pulls the node `st` up weakly, and XM8 (1u/1u) then pulls the mirror gate `x` down until the loop conducts. Once VBN is up, XM7 (4u/4u) holds `st` near VSS and XM8 is off. XM5's gate sits on VBN rather than on VSS, so its current falls once the bias runs. At the normal point the branch carries 0.196 uA at tt (0.147 uA at slow_cold, 0.220 uA at fast_hot), 17 % of the cell's 1.144 uA, with `st` at 9 mV and XM8 below 0.1 nA.
 
-The layout's mirror is common-centroid, so XM3 and XM4 are each two fingers of 1u/4u (ng = 2, the same W and L as before). The figures of this page come from runs before that change. On the schematic, `signoff sim` of the osc bench at tt, slow_cold and fast_hot and of the temperature bench at tt, on commit 7ff46ce and on the tree with the split mirror, moved the frequency at tt from 1.0046 to 1.0047 MHz, the supply current at tt from 15.42 to 15.37 uA and at fast_hot from 21.32 to 21.38 uA, the duty at tt from 49.498 to 49.494 % and the drift at tt from 0.311 to 0.324 %. Start-up at slow_cold stayed at 2.2835 us.
+The op of the start-up study's .ic deck (below) at tt gives VBN = 0.78243, 0.78347 and 0.78473 V at 3.0, 3.3 and 3.6 V, and 1.144 uA for the whole cell at 3.3 V (`signoff sim blocks/rc_oscillator/study/study.toml bias_ic --corner tt --schematic --samples 0 --at vdd=3.0,3.3,3.6` at 18a83c3), so VBN moves by 2.3 mV over the supply range. The bias must not follow the supply, because the comparators' loop delay is about a tenth of the period. A plain resistor from VDD into the comparators' diode would give about 29 % more current at 3.6 V than at 3.0 V, which the plan estimates would use up the whole supply_sensitivity row.
 
-The pull-up was first two 0.3u/40u PMOS in series. Both were on at the normal point, so their inner node `p` was held, yet a review run found it near +1240 V in the last Newton iterate before the crossing's stop below while every other node stayed within 0.2 V of its accepted value. Runs of the block then stopped with "Timestep too small" on small changes (the crossing ff_bcs_cold_3v0, the temperature bench with three rhigh units, and trip decks on trees with a resized comparator), and ngspice named a bias node because those come first in its list. We did not find the model term that runs away, and in scratch runs at review gear integration, gmin and itl4 did not mend it. The single device has no inner node and draws the same current. With it the frequency, duty and supply current at tt moved by at most 0.05 %, and start-up by 4 ns (1.756 to 1.752 us). The convergence study below compares the two trees.
+The layout's mirror is common-centroid, so XM3 and XM4 became two fingers each (ng = 2) with the same W and L. Most figures of this page come from runs before that change. On the schematic, `signoff sim` of the osc bench at tt, slow_cold and fast_hot and of the temperature bench at tt, on commit 7ff46ce and on the tree with the split mirror, moved the frequency at tt from 1.0046 to 1.0047 MHz, the supply current at tt from 15.42 to 15.37 uA and at fast_hot from 21.32 to 21.38 uA, the duty at tt from 49.498 to 49.494 % and the drift at tt from 0.311 to 0.324 %. Start-up at slow_cold stayed at 2.2835 us.
+
+The start-up pull-up was first two 0.3u/40u PMOS in series. Both were on at the normal point, so their inner node `p` was held, yet in the last Newton iterate before the stop at the crossing ff_bcs_cold_3v0 one run found it near +1240 V, with every other node within 0.2 V of its accepted value. Runs of the block stopped with "Timestep too small" on small changes (that crossing, the temperature bench with three rhigh units, and trip decks on trees with a resized comparator), and ngspice named a bias node because those come first in its list. Gear integration, gmin and itl4 did not mend it in scratch runs, and we did not find the model term that runs away. The single device has no inner node and draws the same current. With it the frequency, duty and supply current at tt moved by at most 0.05 %, and start-up by 4 ns (1.756 to 1.752 us). The two-device pull-up is kept as `blocks/rc_oscillator/study/stacked_startup.patch`, which the convergence study (`make convergence`, `blocks/rc_oscillator/study/convergence.tcl`) applies to a copy of the tree as its baseline (see Convergence). The same bias_ic run on a copy of 7ff46ce with the patch applied gives 2.29 mV of VBN change from 3.0 to 3.6 V, so the single device left the supply rejection as it was. The patch holds the split mirror, so it applies to the present tree.
 
 ### Start-up
 
@@ -53,9 +55,9 @@ The edges bench (`blocks/rc_oscillator/benches/edges.sp`) checks both effects at
 
 ## Logic
 
-The latch is a pair of cross-coupled inverters with weak PMOS (0.5u/1u), and `set` and `rst` each drive a 2u/0.45u NMOS that pulls one side down. We first drew it from two NOR gates. Their series PMOS leave a floating node that the gate edges drove 3 V below VSS, and in trial 40-sample runs at tt (scratch netlists, not committed) between 3 and 18 runs stopped with "Timestep too small" under every integration method and tolerance we tried. The ratioed latch has no series stack. With it, no 200-sample run has stopped in the latch (see Mismatch for the runs that stop for another reason).
+The latch is a pair of cross-coupled inverters with weak PMOS (0.5u/1u), and `set` and `rst` each drive a 2u/0.45u NMOS that pulls one side down against them. The latch starts in a defined state because C_T is empty at power-up. While `ramp` is below VL, `comparator_l` holds `set` high, so the latch comes up set and the driver charges C_T. The driver is one inverter (8u/3u, PMOS with two fingers) from `qb`, wide enough that its on-resistance is small against R_T, and the output buffer is two inverters from `q` sized for the 1 pF load.
 
-The latch starts in a defined state because C_T is empty at power-up. While `ramp` is below VL, `comparator_l` holds `set` high, so the latch comes up set and the driver charges C_T. The driver is one inverter (8u/3u, PMOS with two fingers) from `qb`, wide enough that its on-resistance is small against R_T, and the output buffer is two inverters from `q` sized for the 1 pF load.
+The latch was first two NOR gates. Their series PMOS left a floating node that the gate edges drove 3 V below VSS, and 40-sample runs at tt (scratch netlists, not committed) lost between 3 and 18 runs to "Timestep too small" under every integration method and tolerance we tried. The ratioed latch has no series stack, and no 200-sample run has stopped in it (see Mismatch for the runs that stop for another reason).
 
 ## Figures
 
@@ -91,7 +93,7 @@ The worst supply change is 0.881 % at ff, against the 1.5 % design target and th
 
 ## Temperature and the rhigh share
 
-Over temperature at tt the frequency is 1.0015 MHz at -40 degC, 1.0046 MHz at 27 degC and 1.0016 MHz at 125 degC, a drift of 0.31 % against the 3.0 % stretch row (the signoff run above). The same bench at ss and ff (`signoff sim signoff/rc_oscillator.toml temperature --corner ss,ff --schematic --samples 0` on the same clone) gives 0.47 % and 0.59 %. The share study below ran before the start-up change.
+Over temperature at tt the frequency is 1.0015 MHz at -40 degC, 1.0048 MHz at 27 degC and 1.0016 MHz at 125 degC, a drift of 0.324 % against the 3.0 % stretch row (`signoff sim signoff/rc_oscillator.toml temperature --corner tt --schematic --samples 0` at 18a83c3). The same bench at ss and ff (`--corner ss,ff`, also at 18a83c3) gives 0.48 % and 0.59 %. The share study below ran before the start-up change.
 
 R_T's share of rhigh sets the drift. rppd's coefficients (170 ppm/K and 0.4 ppm/K2) move an all-rppd R_T by -0.93 % at -40 degC and +2.01 % at 125 degC. rhigh runs the other way (-2300 ppm/K and 2.1 ppm/K2, so +16.4 % and -20.5 %). The share study (`make drift-share`) writes the timing sheet again in copies of the tree with 0, 2, 3, 4 and 5 rhigh units of 0.5u/2.05u (6.96 kOhm each at tt), gives the eight rppd units the length that holds R_T at 321.5 kOhm at tt, and runs the temperature bench at tt, ss and ff and the osc bench at the seven corners, on the schematic. The drift by hand is the frequency drift that R_T alone would give, from both kinds' tc1 and tc2 summed over the units and their ends (`blocks/rc_oscillator/study/rt_hand.tcl`, which `make timing-dc` also runs). The figures are from one run of `make drift-share` on the tree of commit 7d1542e, with the target's loop of the next commit, which goes on past a failed run; only the summary's layout changed after that run.
 
@@ -139,7 +141,7 @@ With the single pull-up, one run of the default 200-sample draw still stopped, s
 
 ## Convergence
 
-`make convergence` (`blocks/rc_oscillator/study/convergence.tcl`, a study outside CI) compares the tree with the tree before the start-up change, which is the same copy with `stacked_startup.patch` applied. On both it runs `nersize check` on eight resized trees (each comparator matched group with both devices' W scaled by 0.7 and by 1.3), the two recorded stops, and the osc bench at ff_bcs_cold_3v0 and at tt with the 1 pF load nudged in 100 fixed steps of 10 ppm, at ngspice's default tolerances and with reltol = 1e-4. A stop in `nersize check` is read from its count of failed runs or of runs that did not converge, because it exits 1 for a broken rule too. The study passes when the tree runs every resized tree and both recorded stops, while the baseline still stops on both recorded stops and on at least one resized tree. The nudge rates are printed and not judged.
+`make convergence` (`blocks/rc_oscillator/study/convergence.tcl`, a study outside CI) compares the tree with the tree before the start-up change, which is the same copy with `stacked_startup.patch` applied. On both it runs `nersize check` on eight resized trees (each comparator matched group with both devices' W scaled by 0.7 and by 1.3), the two recorded stops, and the osc bench at ff_bcs_cold_3v0 and at tt with the 1 pF load nudged in 100 fixed steps of 10 ppm, at ngspice's default tolerances and with reltol = 1e-4. A stop in `nersize check` is read from the undecided runs of its closing line ("check: N rules failed, M runs undecided of R"), because it exits 1 for a broken rule too. The study passes when the tree runs every resized tree and both recorded stops, while the baseline still stops on both recorded stops and on at least one resized tree. The nudge rates are printed and not judged.
 
 | Case | Tree | Baseline |
 |---|---|---|
@@ -154,6 +156,15 @@ With the single pull-up, one run of the default 200-sample draw still stopped, s
 The figures are from one run of `make convergence` on the files of commit 6f422cc. On both trees every resized tree's `nersize check` finishes, with the least margin at 345 mV (xcmp_l.xm3 at fast_hot, with comparator_l's mirror at 1.3) and at 360 mV or more on the others. The nudged loads stop on neither tree.
 
 The resized trees no longer tell the two trees apart, so the study fails with "the baseline stops on no resized tree", and the miss stands in `signoff/pending` as `misses:convergence_resized`. On the circuits of commit f779b9e, with the trip search then a bisection of fresh op runs, the baseline had stopped on five of the eight (4 and 4 of 28 trip decks for cmp_h_pair, 4 for cmp_h_mirror at 0.7, and 2 each for cmp_l_pair and cmp_l_mirror at 0.7). In the stopped deck that we opened then (comparator_l's pair at 0.7, at sf), gmin and source stepping failed and the op printed NaN for every figure. Those stops were fresh solves near mid-rail, which the search no longer makes (nersize, "The trip-point bench"). The recorded stops still show the repair, since both stop on the baseline and run on the tree. The mismatch stop of Mismatch above shows that a rare NaN in a model evaluation remains with the single pull-up.
+
+The study also runs `nersize check` on two harsh trees, the tree with one comparator's matched mirror pushed into triode. Both devices of the mirror get one new size, so the match rule holds, and the mirror's output device must then fail the saturation rule at tt from decided runs, with no run undecided. `make convergence HARSH=1` runs them alone. On the files of commit ae2715d both pass (`make convergence HARSH=1`):
+
+| Tree | Mirror W/L | Pushed device at tt | Rules failed (worst corner) | Undecided runs |
+|---|---|---|---|---|
+| cmp_h_mirror | 0.8u/20u (was 6u/2u) | xcmp_h.xm4, -161 mV | xcmp_h.xm4 -808 mV and xcmp_h.xm1 -727 mV (fast_hot) | 0 of 28 |
+| cmp_l_mirror | 0.6u/32u (was 10u/4u) | xcmp_l.xm4, -192 mV | xcmp_l.xm4 -685 mV and xcmp_l.xm1 -95 mV (fast_hot) | 0 of 28 |
+
+The diode-connected XM3 of each mirror cannot leave saturation, so the push shows on XM4. On comparator_h it also pulls the first stage's output node down until the input device XM1 fails with it, and the trip point at tt moves from 2.200 to 2.061 V. Every trip search of the cmp_h tree takes three or four sweeps except at ff, where both runs miss at their third sweep and end after five, at 0.501 and 0.499 of the supply. With the search of commit 18a83c3 both ff runs stopped with "sweep 3 of rst has no point below mid-rail" (a scratch run of the comparator's groups on the same sizes), and nersize then judged nothing.
 
 ## Period and duty by hand
 
@@ -220,9 +231,9 @@ The trip point of `comparator_h` moves up by 40 mV (nersize, "An example report"
 | Design target | Worst figure on the schematic | |
 |---|---|---|
 | Frequency 0.8 to 1.25 MHz at every corner | 0.822 MHz (slow_cold) to 1.241 MHz (ff), and 0.825 to 1.246 MHz in the crossings study | met |
-| Supply current at most 20 uA | 18.23 uA (ff) at the row's five corners, 21.32 uA at fast_hot | met at the row's corners, missed by 1.32 uA at fast_hot |
+| Supply current at most 20 uA | 18.23 uA (ff) at the row's five corners, 21.32 uA at fast_hot (21.38 uA at 18a83c3) | met at the row's corners, exceeded at fast_hot by 1.32 uA (1.38 uA at 18a83c3), where the supply_current_extremes stretch row allows 25 uA |
 | Duty cycle 47 to 53 % | 49.40 % (fast_hot) to 49.56 % (slow_cold) | met |
 | Start-up at most 5 us | 2.28 us (slow_cold) | met |
 | Supply change at most 1.5 % | 0.881 % (ff) | met |
 | sigma/mean of frequency at most 0.75 % | 0.558 % (40 samples), 0.469 % and 0.482 % (200 samples) | met |
-| Temperature drift at most 1.0 % at tt, 1.5 % at ss and ff | 0.31 % (tt), 0.47 % (ss), 0.59 % (ff) | met |
+| Temperature drift at most 1.0 % at tt, 1.5 % at ss and ff | 0.324 % (tt), 0.48 % (ss), 0.59 % (ff) | met |
