@@ -191,7 +191,7 @@ Design review findings
      - A sweep that misses is run again from its start with twice its span, up to the far end of the last sweep that crossed, a low start steps back 1, 10 and 100 spans, every sweep counts against a cap of ten, and a search that cannot meet DR-35's rule ends unresolved with its bracket. nersize check always writes its report, lists stopped and unresolved runs as undecided and exits 1 on them, and closes with "check: N rules failed, M runs undecided of R".
      - ``trip-standin-miss``, ``trip-standin-sweep-cap``, ``trip-standin-floor``, ``trip-standin-five``, ``trip-standin-nine``, ``trip-standin-fifteen``, ``trip-standin-schmitt``, ``trip-standin-back-cap``, ``check-stop-first``, ``check-stop-last``, ``check-state`` and ``check-summary``, and the two harsh trees of ``make convergence HARSH=1``.
 
-The findings, their failing cases and the figures in them are those of the plan's review ("Design review of the first plan", its first to sixth reviews, its review of the landed R_T change and the held-out cases run again after the repairs of DR-34 and DR-35), and the plan is "nersize and its first block". A serious finding would give a wrong figure or verdict, or leave a row or a check unable to run. A minor one costs time or leaves a stale example, with no wrong result. Tests are named as in ``tests/*.test`` and targets as in the Makefile. A finding that is fixed in the plan only has its fix written into the plan and nothing in the tree yet. Where a row of ``signoff/pending`` covers it, that row is named, and it stands until the fix is built. The measured duty of the halved copy is in the notes on the oscillator ("RC relaxation oscillator", Halved input device).
+The findings, their failing cases and the figures in them are those of the plan's review ("Design review of the first plan", its first to sixth reviews, its review of the landed R_T change and the cases it ran again after the repairs of DR-34 and DR-35), and the plan is "nersize and its first block". A serious finding would give a wrong figure or verdict, or leave a row or a check unable to run. A minor one costs time or leaves a stale example, with no wrong result. Tests are named as in ``tests/*.test`` and targets as in the Makefile. A finding that is fixed in the plan only has its fix written into the plan and nothing in the tree yet. Where a row of ``signoff/pending`` covers it, that row is named, and it stands until the fix is built. The measured duty of the halved copy is in the notes on the oscillator ("RC relaxation oscillator", Halved input device).
 
 The second review's three cases were worked by hand and in tclsh, with no simulation, before the oscillator existed. Their figures are estimates from the 1.0 MHz target and the 0.75 % mismatch constraint of the sizing. Each script is in ``tests/cases/plan_review/`` and its output is quoted below.
 

@@ -6,7 +6,7 @@ Today the two comparators of the oscillator are drawn, laid out and benched (see
 
 ## Running it
 
-On a fresh machine of the project's kind, from the root of a clone:
+On a fresh machine of the project's kind, from the root of a clone or of an exported copy (`git archive`), since nothing in the tests needs git:
 
 ```
 make signoff    # set-up, netlists, layouts and the whole sign-off run
