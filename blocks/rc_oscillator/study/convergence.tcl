@@ -286,14 +286,15 @@ proc ::convergence::netlist_instance {circuits cell device} {
     error "the netlist's $cell has no X$device"
 }
 
-proc ::convergence::exported_widths {tree cell widths} {
+# Checks that the exported netlist holds each device's new value of one parameter (w or l)
+proc ::convergence::exported {tree cell key values} {
     set circuits [::nersize::netlist::read [file join $tree build netlist rc_oscillator.spice]]
-    dict for {device width} $widths {
+    dict for {device wanted} $values {
         set params [dict get [netlist_instance $circuits $cell $device] params]
-        set exported [expr {[dict exists $params w] ? [dict get $params w] : "none"}]
-        if {[catch {::nersize::netlist::value $exported} value]
-                || abs($value - [::nersize::netlist::value $width]) > 1e-12} {
-            error "$tree: the netlist's $cell.X$device has w=$exported, not $width"
+        set found [expr {[dict exists $params $key] ? [dict get $params $key] : "none"}]
+        if {[catch {::nersize::netlist::value $found} value]
+                || abs($value - [::nersize::netlist::value $wanted]) > 1e-12} {
+            error "$tree: the netlist's $cell.X$device has $key=$found, not $wanted"
         }
     }
 }
@@ -359,7 +360,7 @@ proc ::convergence::resized {side group scale} {
     set tree [copy $side-$group-$scale $side]
     set widths [resize [file join $tree blocks/rc_oscillator/schematic/$cell.sch] $devices $scale]
     netlists $tree $side
-    exported_widths $tree $cell $widths
+    exported $tree $cell w $widths
 
     set log [file join $tree check.out]
     set code [status [list env -C $tree [info nameofexecutable] nersize/nersize check \
@@ -375,9 +376,11 @@ proc ::convergence::harsh_tree {name} {
     size [file join $tree blocks/rc_oscillator/schematic/[dict get $entry cell].sch] \
         [dict get $entry devices] [dict get $entry w] [dict get $entry l]
     netlists $tree mended
-    set widths {}
-    foreach device [dict get $entry devices] {dict set widths $device [dict get $entry w]}
-    exported_widths $tree [dict get $entry cell] $widths
+    foreach key {w l} {
+        set values {}
+        foreach device [dict get $entry devices] {dict set values $device [dict get $entry $key]}
+        exported $tree [dict get $entry cell] $key $values
+    }
 
     set log [file join $tree check.out]
     set code [status [list env -C $tree [info nameofexecutable] nersize/nersize check \
@@ -486,10 +489,10 @@ proc ::convergence::main {{parts all}} {
     cd $root
     file delete -force [file join $folder pool]
 
-    # the two trees
+    # the two trees, which the harsh trees alone do not need
     set undecided {}
     snapshot
-    foreach side $sides {
+    foreach side [expr {$parts eq "harsh" ? {} : $sides}] {
         if {[catch {netlists [copy $side $side] $side} message]} {
             say "error: $message"
             return 1
