@@ -50,7 +50,6 @@ let floor = 2e-12
 let reach = 0
 let low_base = 0
 let low_span = 0
-let misses = 0
 let backs = 0
 let crossed = 0
 let trip_misses = 0
@@ -165,7 +164,7 @@ while stage < sweep_cap
   * miss: twice the span, up to the far end of the last sweep that crossed
   if first_low < 0
     echo "sweep $&stage of $trip_output has no point below mid-rail"
-    let misses = misses + 1
+    let trip_misses = trip_misses + 1
     if abs(base + span - reach) <= 1e-3 * abs(span)
       let reach = stop
     end
@@ -198,7 +197,6 @@ end
 
 * last bracket
 let trip_sweeps = stage
-let trip_misses = misses
 print trip_ramp_a trip_level_a trip_ramp_b trip_level_b trip_sweeps trip_misses trip_backs
 
 * output high: 20 mV past the trip point, on the side of the start
