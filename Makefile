@@ -8,8 +8,8 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 BLOCK := blocks/rc_oscillator
-CELLS := comparator_h comparator_l bias
-SHEETS := $(CELLS) timing logic rc_oscillator
+CELLS := comparator_h comparator_l bias timing
+SHEETS := $(CELLS) logic rc_oscillator
 
 NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 
@@ -18,7 +18,7 @@ NETLISTS := $(SHEETS:%=build/netlist/%.spice)
 copy_tree = mkdir -p $(1) && tar -C $(CURDIR) --exclude=./build --exclude=./.git -cf - . | tar -C $(1) -xf -
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all setup kit netlist layout pictures bias-layout test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
+.PHONY: all setup kit netlist layout pictures bias-layout timing-layout timing-splice test rules bench-pool crossings startup period timing-dc drift-share halved offset-parts layout-mutants convergence signoff clean
 
 all: netlist layout
 
@@ -64,8 +64,31 @@ bias-layout: setup netlist layout
 	signoff sim $(BLOCK)/study/study.toml bias_ic --samples 0 --corner tt,slow_cold,fast_hot \
 	  --out build/bias_layout/extracted_ic
 
+# The timing cell's R_T, rhigh share, divider and taps, and the wiring capacitance of RAMP, VH
+# and VL, extracted, against hand values
+timing-layout: setup netlist layout
+	signoff extract signoff/rc_oscillator.toml timing
+	tclsh $(BLOCK)/study/timing_layout.tcl build/extracted/timing.spice build/netlist/timing.spice \
+	  build/layout/timing.gds build/timing_layout
+
+# The osc bench at tt on the block's schematic, once as it is and once with the timing
+# cell's extracted netlist in place of its subcircuit, in a copy of the tree
+timing-splice: setup netlist layout
+	signoff extract signoff/rc_oscillator.toml timing
+	rm -rf build/timing_splice
+	$(call copy_tree,build/timing_splice)
+	mkdir -p build/timing_splice/build/netlist
+	cp build/netlist/*.spice build/timing_splice/build/netlist/
+	tclsh $(BLOCK)/study/splice.tcl build/netlist/rc_oscillator.spice timing build/extracted/timing.spice \
+	  >build/timing_splice/build/netlist/rc_oscillator.spice
+	signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 0 \
+	  --out build/timing_splice/schematic >build/timing_splice/schematic.out
+	cd build/timing_splice && signoff sim signoff/rc_oscillator.toml osc --corner tt --schematic --samples 0 \
+	  --out build/spliced >spliced.out
+	@grep -H '^osc tt:' build/timing_splice/schematic.out build/timing_splice/spliced.out
+
 # Pictures of the laid-out cells for the docs, committed as generated
-PICTURES := bias
+PICTURES := bias timing
 pictures: layout
 	@mkdir -p docs/pictures
 	for cell in $(PICTURES); do \

@@ -8,17 +8,26 @@ import tempfile
 
 import pya
 
-# layers each resistor kind needs, as (layer, datatype)
+EXTBLOCK = (111, 0)
+NSD = (7, 0)
+
+# layers each resistor kind needs
 KINDS = {
-    "rppd": [(111, 0)],  # EXTBlock
+    "rppd": [EXTBLOCK],
+    "rhigh": [EXTBLOCK, NSD],
 }
 
-ENCLOSURE = 0.18  # Rppd.d
+ENCLOSURE = 0.18  # Rppd.d, Rhi.c, Rhi.e
 GRID = 0.005
 
-# Gaps under EXTBlock's minimum space of 0.31 um are filled by growing and shrinking
-# by half of it, the same way Magic's own EXTBLOCK output rule does.
-CLOSING = 0.155
+# Gaps are filled by growing and shrinking by half the widest gap to close. EXTBlock
+# closes up to its minimum space of 0.31 um (EXTB.b), as Magic's own EXTBLOCK output rule
+# does. nSD must match pSD exactly (Rhi.b), and Magic's pSD output grows and shrinks by
+# 0.185 um, so nSD closes every gap up to 0.37 um as pSD does.
+CLOSING = {
+    EXTBLOCK: 0.155,
+    NSD: 0.185,
+}
 
 
 class MarksError(Exception):
@@ -92,7 +101,6 @@ def outward(box, grid):
 def add_marks(layout, top, entries):
     grid = in_units(GRID, layout)
     enclosure = in_units(ENCLOSURE, layout)
-    closing = in_units(CLOSING, layout)
 
     # boxes per layer
     wanted = {}
@@ -103,6 +111,7 @@ def add_marks(layout, top, entries):
 
     # grow, close gaps, merge
     for (number, datatype), region in sorted(wanted.items()):
+        closing = in_units(CLOSING[(number, datatype)], layout)
         region.size(enclosure)
         region.size(closing)
         region.size(-closing)

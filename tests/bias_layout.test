@@ -40,7 +40,7 @@ proc bias_layout_fails {extracted} {
 # VBN wiring capacitance
 
 test bias-layout-capacitance "VBN's capacitors summed by the other net, fragments joined, VBNX apart" -body {
-    set sum [::bias_layout::vbn_capacitance [::bias_layout::circuit [bias_layout_case bias_layout_capacitance.spice]]]
+    set sum [::bias_layout::net_capacitance [::bias_layout::circuit [bias_layout_case bias_layout_capacitance.spice]] VBN]
     list [format %.3f [expr {[dict get $sum total] * 1e15}]] [dict get $sum count] [dict get $sum inside] \
         [lsort -index 0 [lmap {net value} [dict get $sum by] {list $net [format %.3f [expr {$value * 1e15}]]}]]
 } -result {7.250 5 1 {{VBNX 0.250} {VDD 3.000} {VSS 3.500} {x 0.500}}}

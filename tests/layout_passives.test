@@ -25,6 +25,33 @@ proc stub_wide_rppd {child} {
     }
 }
 
+# the kit's rhigh of W 0.5 and L 2.05, upright, with its body on xres
+proc stub_rhigh {child} {
+    $child eval {
+        set ::cell_bbox {-0.25 -1.455 0.25 1.455}
+        set ::shapes {
+            {xres -0.25 -1.025 0.25 1.025}
+            {m1 -0.23 -1.385 0.23 -1.225}
+            {m1 -0.23 1.225 0.23 1.385}
+        }
+    }
+}
+
+# four rhigh units in series from A to B, as in the timing cell
+proc stub_rhigh_chain {child} {
+    $child eval {
+        proc unit {a b {model rhigh}} {
+            dict create model $model nets [list $a $b] w 0.500 l 2.050 bulk VSS
+        }
+        set devices [dict create \
+            XRH1 [unit A n1] \
+            XRH2 [unit n1 n2] \
+            XRH3 [unit n2 n3] \
+            XRH4 [unit n3 B]]
+        set series {XRH1 XRH2 XRH3 XRH4}
+    }
+}
+
 # the kit's cap_cmim of 18 by 18
 proc stub_cmim {child} {
     $child eval {
@@ -130,7 +157,7 @@ test layout-passives-resistor-unknown "a resistor kind without a generator stops
     set child [layout_interp]
 } -body {
     $child eval {layout::resistor_shapes nokit 0.500 84.000}
-} -cleanup {interp delete $child} -returnCodes error -result {nokit: no such resistor kind, the library draws rppd}
+} -cleanup {interp delete $child} -returnCodes error -result {nokit: no such resistor kind, the library draws rppd, rhigh}
 
 test layout-passives-place-resistor "a unit is generated upright at the point, turned, and its strip kept as a mark" -setup {
     set child [layout_interp]
@@ -297,6 +324,101 @@ test layout-passives-draw-chain "every unit is placed, and Metal1 joins only nei
             [recorded paint] [dict keys $heads]
     }
 } -cleanup {interp delete $child} -result {{{bias_r_dummy_south 2.000} {XR5 2.980} {XR4 3.960} {XR3 4.940} {XR2 5.920} {XR1 6.900} {bias_r_dummy_north 7.880}} 7 7 {{m1 1.070 3.000 1.230 4.440} {m1 1.070 4.960 1.230 6.400} {m1 85.630 2.020 85.790 3.460} {m1 85.630 3.980 85.790 5.420} {m1 85.630 5.940 85.790 7.380}} {west east}}
+
+# rhigh units
+
+test layout-passives-rhigh-shapes "an rhigh unit is read from its xres body and Metal1 heads" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+} -body {
+    $child eval {layout::resistor_shapes rhigh 0.500 2.050}
+} -cleanup {interp delete $child} -result {cell stub_finger kind rhigh size {2.910 0.500} strip {0.000 0.000 2.910 0.500} body {0.430 0.000 2.480 0.500} west {0.070 0.020 0.230 0.480} east {2.680 0.020 2.840 0.480}}
+
+test layout-passives-rhigh-generator "an rhigh unit is made once by the kit's rhigh generator, with the rppd parameters" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+} -body {
+    $child eval {
+        layout::resistor_shapes rhigh 0.500 2.050
+        layout::resistor_shapes rhigh 0.500 2.050
+        recorded makecell
+    }
+} -cleanup {interp delete $child} -result {{sg13g2::rhigh w 0.500 l 2.050 m 1 nx 1 snake 0 dummy 0 guard 0 bar 0 vias 0 doports 0}}
+
+test layout-passives-rhigh-kinds "rhigh and rppd units of one size are made and kept apart" -setup {
+    set child [layout_interp]
+} -body {
+    $child eval {set ::made {rhigh_cell rppd_cell}}
+    stub_rhigh $child
+    set rhigh [$child eval {layout::resistor_shapes rhigh 0.500 2.050}]
+    $child eval {set ::shapes [lreplace $::shapes 0 0 {pres -0.25 -1.025 0.25 1.025}]}
+    set rppd [$child eval {layout::resistor_shapes rppd 0.500 2.050}]
+    list [dict get $rhigh cell] [dict get $rhigh kind] [dict get $rppd cell] [dict get $rppd kind] \
+        [dict get [$child eval {layout::resistor_shapes rhigh 0.500 2.050}] cell]
+} -cleanup {interp delete $child} -result {rhigh_cell rhigh rppd_cell rppd rhigh_cell}
+
+test layout-passives-rhigh-chain "four rhigh units from A on the west, 0.98 um apart, with a dummy at each end" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+    stub_divider $child
+    stub_rhigh_chain $child
+} -body {
+    $child eval {
+        set chain [layout::resistor_chain rt rhigh VSS $devices $series west]
+        list [sides $chain] [lsort -unique [lmap slot [dict get $chain slots] {dict get $slot kind}]] \
+            [lmap slot [dict get $chain slots] {dict get $slot y}] [dict get $chain size] [dict get $chain kind]
+    }
+} -cleanup {interp delete $child} -result {{{rt_dummy_south VSS VSS} {XRH1 A n1} {XRH2 n2 n1} {XRH3 n2 n3} {XRH4 B n3} {rt_dummy_north VSS VSS}} rhigh {0.000 0.980 1.960 2.940 3.920 4.900} {2.910 5.400} rhigh}
+
+test layout-passives-rhigh-draw "an rhigh chain is drawn by the rhigh generator, joined on Metal1 and marked as rhigh" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+    stub_divider $child
+    stub_rhigh_chain $child
+} -body {
+    set drawn [$child eval {
+        set chain [layout::resistor_chain rt rhigh VSS $devices $series west]
+        layout::draw_chain $chain 1 2
+        list [lmap call [recorded gencell] {lrange $call 0 3}] [dict get $::parameters XRH1] [recorded paint]
+    }]
+    lappend drawn [lmap mark [$child eval {set layout::marks}] {list [lindex $mark 0] {*}[fixed [lrange $mark 1 end]]}]
+} -cleanup {interp delete $child} -result {{{sg13g2::rhigh rt_dummy_south 1.000 2.000} {sg13g2::rhigh XRH1 1.000 2.980} {sg13g2::rhigh XRH2 1.000 3.960} {sg13g2::rhigh XRH3 1.000 4.940} {sg13g2::rhigh XRH4 1.000 5.920} {sg13g2::rhigh rt_dummy_north 1.000 6.900}} {w 0.500 l 2.050 m 1 nx 1 snake 0 dummy 0 guard 0 bar 0 vias 0 doports 0} {{m1 1.070 3.980 1.230 5.420} {m1 3.680 3.000 3.840 4.440} {m1 3.680 4.960 3.840 6.400}} {{rhigh 1.000 2.000 3.910 2.500} {rhigh 1.000 2.980 3.910 3.480} {rhigh 1.000 3.960 3.910 4.460} {rhigh 1.000 4.940 3.910 5.440} {rhigh 1.000 5.920 3.910 6.420} {rhigh 1.000 6.900 3.910 7.400}}}
+
+test layout-passives-rhigh-marks "an rhigh unit's strip goes to the marks file as rhigh" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+    set folder [passives_folder]
+} -body {
+    $child eval {layout::place_resistor XRH1 rhigh 0.500 2.050 1 2}
+    $child eval [list layout::add_marks [file join $folder timing]]
+    passives_text [file join $folder timing.marks]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result "rhigh 1.000 2.000 3.910 2.500\n"
+
+test layout-passives-rhigh-mixed "an rppd unit in an rhigh chain stops the chain" -setup {
+    set child [layout_interp]
+    stub_rhigh $child
+    stub_divider $child
+    stub_rhigh_chain $child
+} -body {
+    $child eval {
+        dict set devices XRH3 [unit n2 n3 rppd]
+        layout::resistor_chain rt rhigh VSS $devices $series west
+    }
+} -cleanup {interp delete $child} -returnCodes error -result {XRH3 is a rppd, not a rhigh}
+
+test layout-passives-rhigh-unknown "a chain of a kind the library does not draw stops before any unit is made" -setup {
+    set child [layout_interp]
+    stub_divider $child
+    stub_rhigh_chain $child
+} -body {
+    $child eval {
+        set devices [dict map {name device} $devices {dict set device model nokit}]
+        list [catch {layout::resistor_chain rt nokit VSS $devices $series west} message] $message [recorded makecell]
+    }
+} -cleanup {interp delete $child} -result {1 {nokit: no such resistor kind, the library draws rppd, rhigh} {}}
 
 # capacitors
 
@@ -590,3 +712,36 @@ test layout-passives-marks-failed "a failed marks.py run removes the GDS and sto
     interp delete $child
     file delete -force $folder
 } -result {1 {marks.py failed on bias.gds: error: marks.py: no such file} 0}
+
+# generator limits
+
+test layout-passives-body-short "a body shorter than the unit's length stops the layout" -setup {
+    set child [layout_interp]
+    stub_rppd $child
+} -body {
+    $child eval {layout::resistor_shapes rppd 0.500 84.020}
+} -cleanup {interp delete $child} -returnCodes error -result {rppd of 0.500 by 84.020 um: the generator's pres body spans 84.000 um}
+
+test layout-passives-body-within "a body within 0.01 um of the unit's length is read" -setup {
+    set child [layout_interp]
+    stub_rppd $child
+} -body {
+    $child eval {dict get [layout::resistor_shapes rppd 0.500 84.005] size}
+} -cleanup {interp delete $child} -result {84.860 0.500}
+
+test layout-passives-capacitor-limit "a cap_cmim side just over 30 um is refused before the generator runs" -setup {
+    set child [layout_interp]
+    stub_cmim $child
+} -body {
+    list [catch {$child eval {layout::capacitor_shapes 18.000 30.005}} message] $message [$child eval {recorded makecell}]
+} -cleanup {interp delete $child} -result {1 {cap_cmim of 18.000 by 30.005 um: the kit's Magic generator draws at most 30.0 um a side, so draw equal units in parallel} {}}
+
+test layout-passives-capacitor-at-limit "a cap_cmim of 30 um a side goes to the generator" -setup {
+    set child [layout_interp]
+    stub_cmim $child
+} -body {
+    $child eval {
+        layout::capacitor_shapes 30.000 18.000
+        llength [recorded makecell]
+    }
+} -cleanup {interp delete $child} -result 1

@@ -139,6 +139,84 @@ test marks-others "every other layer, cell and placement comes back as it was" -
     file delete -force $folder
 } -result {{0 {}} {contacts {6/0 {{0.030 0.030 0.130 0.130 4}} 8/0 {{0.000 0.000 0.160 0.160 4}}} resistors {5/0 {{0.000 0.000 0.500 84.000 4}} 128/0 {{0.000 2.000 0.500 82.000 4}} instances {{contacts 0.170 0.170}}}}}
 
+# rhigh strips, 0.5 um wide and 2.91 um long as the kit draws w=0.5u l=2.05u,
+# with EXTBlock and nSD both grown by 0.18 um
+
+proc marks_rhigh_strip {x} {
+    set right [format %.3f [expr {$x + 0.5}]]
+    list "resistors 5/0 $x 0 $right 2.91" "resistors 128/0 $x 0.43 $right 2.48"
+}
+
+# strips as {kind x}; returns the run, EXTBlock and nSD
+proc marks_kind_case {strips {extra {}}} {
+    set folder [marks_folder]
+    set shapes $extra
+    set marks {}
+    foreach strip $strips {
+        lassign $strip kind x
+        set right [format %.3f [expr {$x + 0.5}]]
+        if {$kind eq "rhigh"} {
+            lappend shapes {*}[marks_rhigh_strip $x]
+            lappend marks "rhigh $x 0 $right 2.91"
+        } else {
+            lappend shapes {*}[marks_strip $x]
+            lappend marks "$kind $x 0 $right 84"
+        }
+    }
+    try {
+        set gds [marks_input $folder $shapes]
+        marks_write [file join $folder in.marks] [join $marks \n]\n
+        set run [marks_run $folder gds $gds marks [file join $folder in.marks]]
+        list $run [marks_layer $gds 111/0] [marks_layer $gds 7/0]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test marks-rhigh-one "an rhigh strip gets EXTBlock and nSD, each grown by 0.18 um" -body {
+    marks_kind_case {{rhigh 0}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4}} {{-0.180 -0.180 0.680 3.090 4}}}
+
+test marks-rhigh-chain "rhigh strips at the chain's 0.98 um pitch share one polygon on each layer" -body {
+    marks_kind_case {{rhigh 0} {rhigh 0.98} {rhigh 1.96}}
+} -result {{0 {}} {{-0.180 -0.180 2.640 3.090 4}} {{-0.180 -0.180 2.640 3.090 4}}}
+
+test marks-rhigh-gap-030 "a 0.30 um gap closes on both layers" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.16}}
+} -result {{0 {}} {{-0.180 -0.180 1.840 3.090 4}} {{-0.180 -0.180 1.840 3.090 4}}}
+
+test marks-rhigh-gap-031 "a 0.31 um gap, EXTBlock's minimum space, still closes on both layers" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.17}}
+} -result {{0 {}} {{-0.180 -0.180 1.850 3.090 4}} {{-0.180 -0.180 1.850 3.090 4}}}
+
+test marks-rhigh-gap-032 "a 0.32 um gap stays open on EXTBlock and closes on nSD" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.18}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4} {1.000 -0.180 1.860 3.090 4}} {{-0.180 -0.180 1.860 3.090 4}}}
+
+test marks-rhigh-gap-036 "a 0.36 um gap closes on nSD" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.22}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4} {1.040 -0.180 1.900 3.090 4}} {{-0.180 -0.180 1.900 3.090 4}}}
+
+test marks-rhigh-gap-037 "a 0.37 um gap, the widest that Magic fills in pSD, closes on nSD" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.23}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4} {1.050 -0.180 1.910 3.090 4}} {{-0.180 -0.180 1.910 3.090 4}}}
+
+test marks-rhigh-gap-038 "a 0.38 um gap stays open on both layers" -body {
+    marks_kind_case {{rhigh 0} {rhigh 1.24}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4} {1.060 -0.180 1.920 3.090 4}} {{-0.180 -0.180 0.680 3.090 4} {1.060 -0.180 1.920 3.090 4}}}
+
+test marks-rppd-no-nsd "rppd strips get EXTBlock and no nSD" -body {
+    marks_kind_case {{rppd 0} {rppd 0.98}}
+} -result {{0 {}} {{-0.180 -0.180 1.660 84.180 4}} {}}
+
+test marks-mixed "an rppd strip beside an rhigh strip shares its EXTBlock, and nSD covers the rhigh strip alone" -body {
+    marks_kind_case {{rppd 0} {rhigh 0.98}}
+} -result {{0 {}} {{-0.180 -0.180 1.660 84.180 6}} {{0.800 -0.180 1.660 3.090 4}}}
+
+test marks-existing-nsd "nSD already in the top cell is kept, and merged where it meets the new shape" -body {
+    marks_kind_case {{rhigh 0}} {{resistors 7/0 0.5 1 2 2} {resistors 7/0 10 0 11 1}}
+} -result {{0 {}} {{-0.180 -0.180 0.680 3.090 4}} {{-0.180 -0.180 2.000 3.090 8} {10.000 0.000 11.000 1.000 4}}}
+
 # errors, each leaving the GDS as it was and no partial file beside it
 
 proc marks_error_case {marks {gds_option gds} {marks_option in.marks}} {
@@ -218,7 +296,7 @@ test marks-number "a line whose extent is no number fails" -body {
 
 test marks-kind "a resistor kind without a layer entry fails" -body {
     marks_error_case "nokit 0 0 0.5 84\n"
-} -result {1 {error: marks.py: in.marks:1: unknown resistor kind "nokit", known kinds are rppd} 1 1}
+} -result {1 {error: marks.py: in.marks:1: unknown resistor kind "nokit", known kinds are rhigh, rppd} 1 1}
 
 test marks-empty "a marks file of only comments and blank lines fails" -body {
     marks_error_case "# no units\n\n"

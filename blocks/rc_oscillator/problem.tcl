@@ -19,11 +19,14 @@ match ramp_resistor {
     xtiming.xr1 xtiming.xr2 xtiming.xr3 xtiming.xr4
     xtiming.xr5 xtiming.xr6 xtiming.xr7 xtiming.xr8
 }
-match ramp_rhigh    {xtiming.xr27 xtiming.xr28 xtiming.xr29 xtiming.xr30}
+match ramp_rhigh    {xtiming.xr45 xtiming.xr46 xtiming.xr47 xtiming.xr48}
 match divider {
-    xtiming.xr9  xtiming.xr10 xtiming.xr11 xtiming.xr12 xtiming.xr13 xtiming.xr14
+    xtiming.xr9 xtiming.xr10 xtiming.xr11 xtiming.xr12 xtiming.xr13 xtiming.xr14
     xtiming.xr15 xtiming.xr16 xtiming.xr17 xtiming.xr18 xtiming.xr19 xtiming.xr20
     xtiming.xr21 xtiming.xr22 xtiming.xr23 xtiming.xr24 xtiming.xr25 xtiming.xr26
+    xtiming.xr27 xtiming.xr28 xtiming.xr29 xtiming.xr30 xtiming.xr31 xtiming.xr32
+    xtiming.xr33 xtiming.xr34 xtiming.xr35 xtiming.xr36 xtiming.xr37 xtiming.xr38
+    xtiming.xr39 xtiming.xr40 xtiming.xr41 xtiming.xr42 xtiming.xr43 xtiming.xr44
 }
 match divider_caps  {xtiming.xc2 xtiming.xc3 xtiming.xc4}
 

@@ -45,3 +45,12 @@ proc layout::net_label {name layer x y {port 0}} {
 proc layout::port_label {name layer x y} {
     net_label $name $layer $x $y 1
 }
+
+# Vias from Metal LOW up to Metal HIGH (1 to 5) at one point, with a pad on
+# each metal they pass
+proc layout::via_stack {low high x y} {
+    for {set level $low} {$level <= $high} {incr level} {
+        square m$level $x $y [expr {$level == 1 ? 0.4 : 0.5}]
+        if {$level < $high} {square via$level $x $y 0.2}
+    }
+}

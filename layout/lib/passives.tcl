@@ -1,11 +1,14 @@
 namespace eval layout {
-    # generator and GDS marks of each resistor kind
+    # generator, Magic body layer and GDS marks of each resistor kind
     variable resistor_kinds [dict create \
-        rppd [dict create generator sg13g2::rppd marks rppd]]
+        rppd [dict create generator sg13g2::rppd body pres marks rppd] \
+        rhigh [dict create generator sg13g2::rhigh body xres marks rhigh]]
     variable resistor_gap 0.48
     variable resistor_shapes [dict create]
     variable capacitor_shapes [dict create]
     variable capacitor_gap 1.64
+    # the generator clips a larger side with only a warning
+    variable capacitor_side_limit 30.0
     variable marks {}
     variable marks_script [file join [file dirname [file dirname [file normalize [info script]]]] marks.py]
 }
@@ -43,18 +46,24 @@ proc layout::resistor_shapes {kind w l} {
         return [dict get $resistor_shapes $key]
     }
 
-    set generator [dict get [resistor_kind $kind] generator]
-    set cell [magic::gencell_makecell $generator {*}[resistor_parameters $w $l]]
+    set entry [resistor_kind $kind]
+    set cell [magic::gencell_makecell [dict get $entry generator] {*}[resistor_parameters $w $l]]
     load $cell
     select top cell
     lassign [box values] x0 y0 x1 y1
     set middle [expr {($y0 + $y1) / 2.0}]
     set width [expr {$x1 - $x0}]
     set upright [dict create \
-        body [layer_bbox pres $x0 $y0 $x1 $y1] \
+        body [layer_bbox [dict get $entry body] $x0 $y0 $x1 $y1] \
         south [layer_bbox m1 $x0 $y0 $x1 $middle] \
         north [layer_bbox m1 $x0 $middle $x1 $y1]]
     load $top
+
+    # Magic selects a speck where a layer is missing, so the body must span l
+    lassign [dict get $upright body] - v0 - v1
+    if {abs($v1 - $v0 - $l) > 0.01} {
+        error "$kind of $w by $l um: the generator's [dict get $entry body] body spans [snap [expr {$v1 - $v0}]] um"
+    }
 
     set result [dict create cell $cell kind $kind \
         size [list [snap [expr {$y1 - $y0}]] [snap $width]]]
@@ -84,14 +93,8 @@ proc layout::place_resistor {name kind w l x y} {
     return $shape
 }
 
-# Resistors in series, listed in chain order, as a serpentine of lying
-# units stacked from the bottom up with a dummy on the rail at each end.
-# The first unit's free end lies on side start, and the joins alternate.
-proc layout::resistor_chain {name kind rail devices names start} {
-    variable resistor_gap
-    if {$start ni {west east}} {error "start must be west or east, not $start"}
-    if {[llength $names] == 0} {error "$name: no resistors listed"}
-
+# the listed resistors as {name device} pairs, all of one kind
+proc layout::kind_units {kind devices names} {
     set units {}
     foreach device_name $names {
         set device [dict get $devices $device_name]
@@ -100,17 +103,11 @@ proc layout::resistor_chain {name kind rail devices names start} {
         }
         lappend units [list $device_name $device]
     }
+    return $units
+}
 
-    # the joins line up only on units of one length
-    lassign [lindex $units 0] first_name first_device
-    foreach unit $units {
-        lassign $unit device_name device
-        if {[dict get $device l] != [dict get $first_device l]} {
-            error "$device_name is [dict get $device l] um long and $first_name [dict get $first_device l] um, and a serpentine needs units of one length"
-        }
-    }
-
-    # the net each pair of neighbours shares
+# the net each pair of neighbours in a chain shares, other than the rail
+proc layout::shared_nets {units rail} {
     set shared {}
     for {set i 0} {$i < [llength $units] - 1} {incr i} {
         set here [dict get [lindex $units $i 1] nets]
@@ -124,18 +121,53 @@ proc layout::resistor_chain {name kind rail devices names start} {
         }
         lappend shared [lindex $common 0]
     }
+    return $shared
+}
 
-    set other [dict create west east east west]
+# Resistors in series, listed in chain order, as a serpentine of lying
+# units stacked from the bottom up with a dummy on the rail at each end.
+# The first unit's free end lies on side start, and the joins alternate.
+proc layout::resistor_chain {name kind rail devices names start} {
+    if {$start ni {west east}} {error "start must be west or east, not $start"}
+    if {[llength $names] == 0} {error "$name: no resistors listed"}
+
+    set units [kind_units $kind $devices $names]
+
+    # the joins line up only on units of one length
+    lassign [lindex $units 0] first_name first_device
+    foreach unit $units {
+        lassign $unit device_name device
+        if {[dict get $device l] != [dict get $first_device l]} {
+            error "$device_name is [dict get $device l] um long and $first_name [dict get $first_device l] um, and a serpentine needs units of one length"
+        }
+    }
+
+    set shared [shared_nets $units $rail]
+
     set first [lindex $units 0 1]
     set slots [list [dict create inst ${name}_dummy_south kind $kind \
         w [dict get $first w] l [dict get $first l] west $rail east $rail]]
+    lappend slots {*}[chain_slots $kind $units $shared $start]
+    set last [lindex $units end 1]
+    lappend slots [dict create inst ${name}_dummy_north kind $kind \
+        w [dict get $last w] l [dict get $last l] west $rail east $rail]
+
+    lassign [stack_slots $kind $slots] placed size
+    return [dict create name $name kind $kind rail $rail slots $placed size $size]
+}
+
+# A slot for each unit in chain order, with its nets on the west and east.
+# The first unit's free end lies on side start, and the joins alternate.
+proc layout::chain_slots {kind units shared start} {
+    set other [dict create west east east west]
+    set slots {}
     set below_side $start
     for {set i 0} {$i < [llength $units]} {incr i} {
         lassign [lindex $units $i] device_name device
         lassign [dict get $device nets] a b
         if {$a eq $b} {error "$device_name has both ends on $a"}
 
-        # the first unit's free end is the net it does not share upwards
+        # the first unit's free end is the net it does not share onwards
         if {$i > 0} {
             set below_net [lindex $shared $i-1]
         } elseif {[llength $shared] > 0 && $a eq [lindex $shared 0]} {
@@ -153,11 +185,13 @@ proc layout::resistor_chain {name kind rail devices names start} {
         lappend slots $slot
         set below_side $up_side
     }
-    set last [lindex $units end 1]
-    lappend slots [dict create inst ${name}_dummy_north kind $kind \
-        w [dict get $last w] l [dict get $last l] west $rail east $rail]
+    return $slots
+}
 
-    # stacked at the units' own width plus the gap
+# Slots stacked bottom up at the units' own width plus the gap; returns
+# the placed slots and the stack's size.
+proc layout::stack_slots {kind slots} {
+    variable resistor_gap
     set y 0.0
     set placed {}
     set length 0.0
@@ -170,8 +204,7 @@ proc layout::resistor_chain {name kind rail devices names start} {
         set y [expr {$y + $unit_width + $resistor_gap}]
         lappend placed $slot
     }
-    return [dict create name $name kind $kind rail $rail slots $placed \
-        size [list [snap $length] [snap [expr {$y - $resistor_gap}]]]]
+    return [list $placed [list [snap $length] [snap [expr {$y - $resistor_gap}]]]]
 }
 
 # the heads of each side, bottom up, as {net x0 y0 x1 y1}
@@ -188,15 +221,20 @@ proc layout::chain_heads {chain dx dy} {
     return $heads
 }
 
-# Draws the units at (dx, dy) and joins neighbouring heads of one net on
-# Metal1. Returns the heads.
-proc layout::draw_chain {chain dx dy} {
+# every unit of a chain or stack at (dx, dy); returns the heads
+proc layout::place_slots {chain dx dy} {
     foreach slot [dict get $chain slots] {
         place_resistor [dict get $slot inst] [dict get $slot kind] \
             [dict get $slot w] [dict get $slot l] \
             [expr {$dx + [dict get $slot x]}] [expr {$dy + [dict get $slot y]}]
     }
-    set heads [chain_heads $chain $dx $dy]
+    return [chain_heads $chain $dx $dy]
+}
+
+# Draws the units at (dx, dy) and joins neighbouring heads of one net on
+# Metal1. Returns the heads.
+proc layout::draw_chain {chain dx dy} {
+    set heads [place_slots $chain $dx $dy]
     dict for {side list} $heads {
         for {set i 0} {$i < [llength $list] - 1} {incr i} {
             lassign [lindex $list $i] net x0 y0 x1 y1
@@ -216,6 +254,10 @@ proc layout::capacitor_shapes {w l} {
     set key [list $w $l]
     if {[dict exists $capacitor_shapes $key]} {
         return [dict get $capacitor_shapes $key]
+    }
+    variable capacitor_side_limit
+    if {max($w, $l) > $capacitor_side_limit} {
+        error "cap_cmim of $w by $l um: the kit's Magic generator draws at most $capacitor_side_limit um a side, so draw equal units in parallel"
     }
     set cell [magic::gencell_makecell sg13g2::cap_cmim {*}[capacitor_parameters $w $l]]
     load $cell

@@ -3,7 +3,7 @@ import sys
 from sheet import Sheet
 
 s = Sheet('Timing: R_T, C_T and the threshold divider', -120, -520)
-VDD, VSS = -440, 440
+VDD, VSS = -440, 600
 X1, X2, X3 = 300, 560, 820      # divider columns
 G1, G2 = 440, 700               # tap wires between columns
 XC2, XC3, XC4 = 1060, 1140, 1220   # compensation capacitors
@@ -23,11 +23,20 @@ RT_RPPD = sys.argv[3] if len(sys.argv) > 3 else '72u'
 RT_RHIGH = '2.05u'
 rt = [s.rppd('R%d' % (k + 1), 0, -330 + 70 * k, '0.5u', RT_RPPD) for k in range(8)]
 # the rhigh units climb a second column, from the foot of the rppd column
-rh = [s.rhigh('R%d' % (27 + k), 150, 160 - 70 * k, '0.5u', RT_RHIGH, rot=2) for k in range(RT_RHIGH_UNITS)]
+rh = [s.rhigh('R%d' % (45 + k), 150, 160 - 70 * k, '0.5u', RT_RHIGH, rot=2) for k in range(RT_RHIGH_UNITS)]
+
+# Divider segments of twelve 120 um units, so that the timing cell's layout stays
+# about as wide as the cells above it.
+SEGMENT_UNITS = 12
 col = []
 for k, x in enumerate((X1, X2, X3)):
-    col.append([s.rppd('R%d' % (9 + 6 * k + j), x, -270 + 80 * j, '0.5u', '240u') for j in range(6)])
-c1 = s.cmim('C1', 0, 350, '35.7u', '35.7u')
+    col.append([s.rppd('R%d' % (9 + SEGMENT_UNITS * k + j), x, -270 + 70 * j, '0.5u', '120u')
+                for j in range(SEGMENT_UNITS)])
+BOTTOM = -270 + 70 * SEGMENT_UNITS   # below the last unit of a column
+# C_T as four equal units, since the kit's Magic generator draws a cap_cmim of at
+# most 30 um a side; 17.825 um holds the 1.917 pF of one 35.7 um square
+CT_X = (0, 50, 160, 200)
+ct = [s.cmim('C%d' % n, x, 350, '17.825u', '17.825u') for n, x in zip((1, 5, 6, 7), CT_X)]
 c2 = s.cmim('C2', XC2, -410, '25u', '25u')
 c3 = s.cmim('C3', XC3, -350, '25u', '25u')
 c4 = s.cmim('C4', XC4, 0, '25u', '25u')
@@ -53,18 +62,22 @@ if rh:
     s.wire(rh[-1]['M'], (220, rh[-1]['M'][1]), (220, 290), (120, 290))
 else:
     s.wire(rt[-1]['M'], (0, 290))
-s.wire((0, 290), c1['c0'])
+    s.wire((120, 290), (CT_X[-1], 290))
+for cap in ct:
+    s.wire((cap['c0'][0], 290), cap['c0'])
 s.wire((0, 290), (120, 290))
-s.wire(c1['c1'], (0, VSS))
+s.wire(ct[0]['c1'], (0, VSS))
+for cap in ct[1:]:
+    s.wire(cap['c1'], (cap['c1'][0], 440), (0, 440))
 
 # divider, one column per segment
 s.wire((X1, VDD), col[0][0]['P'])
-chain(col[0], ['h%d' % k for k in range(1, 6)])
-chain(col[1], ['m%d' % k for k in range(1, 6)])
-chain(col[2], ['l%d' % k for k in range(1, 6)])
-s.wire(col[0][-1]['M'], (X1, 180), (G1, 180), (G1, -380), (X2, -380), col[1][0]['P'])
+chain(col[0], ['h%d' % k for k in range(1, SEGMENT_UNITS)])
+chain(col[1], ['m%d' % k for k in range(1, SEGMENT_UNITS)])
+chain(col[2], ['l%d' % k for k in range(1, SEGMENT_UNITS)])
+s.wire(col[0][-1]['M'], (X1, BOTTOM), (G1, BOTTOM), (G1, -380), (X2, -380), col[1][0]['P'])
 s.wire((X2, -380), (XC2, -380), (XC3, -380), (XP, -380))
-s.wire(col[1][-1]['M'], (X2, 180), (G2, 180), (G2, -320), (X3, -320), col[2][0]['P'])
+s.wire(col[1][-1]['M'], (X2, BOTTOM), (G2, BOTTOM), (G2, -320), (X3, -320), col[2][0]['P'])
 s.wire((X3, -320), (XC3, -320), (XC4, -320), (XP, -320))
 s.wire(col[2][-1]['M'], (X3, VSS))
 

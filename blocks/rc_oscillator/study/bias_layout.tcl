@@ -5,9 +5,13 @@ namespace eval ::bias_layout {
     variable study [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $study .. .. ..]]
 
-    # rppd at tt (resistors_mod.lib, cornerRES.lib): sheet resistance, width offset in um, end
-    # resistance in Ohm um for each end, and the part of it that postsim=1 takes off each end
-    variable rppd {rsh 260 dw 0.012 rz 35 rqrc 4.5}
+    # rppd and rhigh at tt (resistors_mod.lib, cornerRES.lib): sheet resistance, width offset
+    # in um, end resistance in Ohm um for each end, and the part of it that postsim=1 takes off
+    # each end
+    variable kit {
+        rppd {rsh 260 dw 0.012 rz 35 rqrc 4.5}
+        rhigh {rsh 1360 dw -0.08 rz 80 rqrc 4.5}
+    }
     variable resistor_kinds {rppd rhigh rsil}
 
     # conductor layers and the type names Magic's extraction file gives them
@@ -39,11 +43,11 @@ proc ::bias_layout::base {net} {
     regsub {__.*$} $net {}
 }
 
-# The bias subcircuit of a netlist: its ports, its instances as nersize reads them, its R and C
+# One subcircuit of a netlist: its ports, its instances as nersize reads them, its R and C
 # elements and its logical lines, header first.
-proc ::bias_layout::circuit {path} {
+proc ::bias_layout::circuit {path {name bias}} {
     set circuits [::nersize::netlist::read $path]
-    if {![dict exists $circuits bias]} {error "$path has no bias subcircuit"}
+    if {![dict exists $circuits $name]} {error "$path has no $name subcircuit"}
     set text [read_text $path]
     set inside 0
     set lines {}
@@ -53,7 +57,7 @@ proc ::bias_layout::circuit {path} {
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {!$inside} {
-            if {$head eq ".subckt" && [lindex $words 1] eq "bias"} {
+            if {$head eq ".subckt" && [lindex $words 1] eq $name} {
                 set inside 1
                 lappend lines $line
             }
@@ -62,36 +66,36 @@ proc ::bias_layout::circuit {path} {
         if {$head eq ".ends"} break
         lappend lines $line
         if {[string index $head 0] ni {c r}} continue
-        set name [lindex $words 0]
+        set element [lindex $words 0]
         if {[llength $words] < 4} {
-            error "$path: line $number: $name needs two nodes and a value"
+            error "$path: line $number: $element needs two nodes and a value"
         }
         if {[catch {::nersize::netlist::value [lindex $words 3]} value]} {
-            error "$path: line $number: $name: $value"
+            error "$path: line $number: $element: $value"
         }
-        lappend elements [dict create name $name kind [string index $head 0] \
+        lappend elements [dict create name $element kind [string index $head 0] \
             nodes [lrange $words 1 2] value $value line $number]
     }
-    set ports [dict get $circuits bias ports]
-    set instances [dict get $circuits bias instances]
+    set ports [dict get $circuits $name ports]
+    set instances [dict get $circuits $name instances]
     set nets $ports
     foreach instance $instances {lappend nets {*}[dict get $instance nets]}
     foreach element $elements {lappend nets {*}[dict get $element nodes]}
-    dict create path $path ports $ports instances $instances elements $elements \
+    dict create path $path name $name ports $ports instances $instances elements $elements \
         lines $lines nets [lsort -unique $nets]
 }
 
 proc ::bias_layout::require_net {circuit net} {
     if {$net ni [dict get $circuit nets]} {
-        error "[dict get $circuit path]: the bias subcircuit has no net $net"
+        error "[dict get $circuit path]: the [dict get $circuit name] subcircuit has no net $net"
     }
 }
 
-# VBN wiring capacitance
+# Wiring capacitance of a net
 
-# Every C element with exactly one end on VBN or one of its fragments, summed and split by
-# the other end's net. Elements with both ends on VBN are counted apart and left out.
-proc ::bias_layout::vbn_capacitance {circuit} {
+# Every C element with exactly one end on the net or one of its fragments, summed and split by
+# the other end's net. Elements with both ends on the net are counted apart and left out.
+proc ::bias_layout::net_capacitance {circuit net} {
     set total 0.0
     set by {}
     set count 0
@@ -99,7 +103,7 @@ proc ::bias_layout::vbn_capacitance {circuit} {
     foreach element [dict get $circuit elements] {
         if {[dict get $element kind] ne "c"} continue
         lassign [dict get $element nodes] first second
-        set on [lmap node [list $first $second] {expr {[base $node] eq "VBN"}}]
+        set on [lmap node [list $first $second] {expr {[base $node] eq $net}}]
         if {$on eq {1 1}} {
             incr inside
             continue
@@ -113,7 +117,7 @@ proc ::bias_layout::vbn_capacitance {circuit} {
         dict set by $other [expr {[dict get $by $other] + $value}]
     }
     if {$count == 0 || $total <= 0} {
-        error "[dict get $circuit path]: no capacitor has an end on VBN"
+        error "[dict get $circuit path]: no capacitor has an end on $net"
     }
     # nets the extraction ties down with Rfloat only
     set floating {}
@@ -125,7 +129,7 @@ proc ::bias_layout::vbn_capacitance {circuit} {
     dict create total $total by $by count $count inside $inside floating [lsort -unique $floating]
 }
 
-# Resistor from s to VSS
+# Resistor paths
 
 # Nets joined by wiring resistors (Rw...) are one net for the walk.
 proc ::bias_layout::groups {circuit} {
@@ -151,13 +155,14 @@ proc ::bias_layout::find {parent net} {
     return $net
 }
 
-# The kit resistors in series from s to VSS, in order
-proc ::bias_layout::resistor_path {circuit} {
+# The kit resistors in series from one net to another, in order. Each unit carries its kind
+# and the net it leaves by, so that a path can be split at a tap.
+proc ::bias_layout::resistor_path {circuit {from s} {to VSS} {kinds rppd}} {
     variable resistor_kinds
     set groups [groups $circuit]
     set path [dict get $circuit path]
-    set net [dict get $groups s]
-    set end [dict get $groups VSS]
+    set net [dict get $groups $from]
+    set end [dict get $groups $to]
     set resistors [lmap instance [dict get $circuit instances] {
         if {[dict get $instance model] ni $resistor_kinds} continue
         set instance
@@ -173,15 +178,16 @@ proc ::bias_layout::resistor_path {circuit} {
             }
         }
         if {[llength $next] != 1} {
-            error "$path: the path from s leaves net $net by [llength $next] resistors, not one"
+            error "$path: the path from $from leaves net $net by [llength $next] resistors, not one"
         }
         lassign [lindex $next 0] instance ends
         set name [dict get $instance name]
-        if {[dict get $instance model] ne "rppd"} {
-            error "$path: $name on the path is a [dict get $instance model], not rppd"
+        set model [dict get $instance model]
+        if {$model ni $kinds} {
+            error "$path: $name on the path is a $model, not [join $kinds { or }]"
         }
         set params [dict get $instance params]
-        set unit [dict create name $name postsim 0]
+        set unit [dict create name $name model $model postsim 0]
         foreach key {w l} {
             if {![dict exists $params $key]} {error "$path: $name has no $key"}
             if {[catch {::nersize::netlist::value [dict get $params $key]} value]} {
@@ -200,25 +206,26 @@ proc ::bias_layout::resistor_path {circuit} {
             }
             dict set unit postsim [dict get $params postsim]
         }
-        lappend units $unit
         lappend passed $name
         set others [lsearch -inline -all -exact -not $ends $net]
         if {![llength $others]} {error "$path: $name has both ends on one net"}
         set net [lindex $others 0]
+        dict set unit to [base $net]
+        lappend units $unit
     }
-    if {![llength $units]} {error "$path: s and VSS are one net"}
+    if {![llength $units]} {error "$path: $from and $to are one net"}
     return $units
 }
 
 # Hand values in Ohm: the plain sheet sum, the sum with the width offset and both ends as
 # the schematic gets them, and the sum with the ends each unit's postsim gives.
 proc ::bias_layout::hand_resistance {units} {
-    variable rppd
-    dict with rppd {}
+    variable kit
     set plain 0.0
     set schematic 0.0
     set modelled 0.0
     foreach unit $units {
+        dict with kit [dict get $unit model] {}
         set w [dict get $unit w]
         set l [dict get $unit l]
         set body [expr {$rsh * $l / ($w + $dw)}]
@@ -250,6 +257,25 @@ proc ::bias_layout::devices_on_s {circuit} {
     return $found
 }
 
+# An op deck at tt around the circuit's own lines, less the dropped elements. Ports lists the
+# subcircuit's ports, which may add internal nets, and nodes the deck's nets on them.
+proc ::bias_layout::op_deck {circuit title ports nodes sources prints {dropped {}}} {
+    set name [dict get $circuit name]
+    set corner [dict create name tt process tt res typ cap typ]
+    set lines [list "* $title" {*}[::nersize::kit::corner_lines $corner]]
+    set words [regexp -all -inline {\S+} [lindex [dict get $circuit lines] 0]]
+    set defaults [lsearch -all -inline -glob $words *=*]
+    lappend lines ".subckt $name $ports $defaults"
+    foreach line [lrange [dict get $circuit lines] 1 end] {
+        if {[lindex [regexp -inline {\S+} $line] 0] in $dropped} continue
+        lappend lines $line
+    }
+    lappend lines ".ends $name" "X$name $nodes $name" {*}$sources .control "set numdgt=10" op
+    foreach print $prints {lappend lines "print $print"}
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
 proc ::bias_layout::deck {circuit volts dropped} {
     set ports [dict get $circuit ports]
     foreach port $ports {
@@ -257,28 +283,16 @@ proc ::bias_layout::deck {circuit volts dropped} {
             error "[dict get $circuit path]: bias has a port $port, which these runs do not drive"
         }
     }
-    set corner [dict create name tt process tt res typ cap typ]
-    set lines [list "* bias: s to VSS at $volts V, VDD, VBN and VSS at 0" \
-        {*}[::nersize::kit::corner_lines $corner]]
-    set words [regexp -all -inline {\S+} [lindex [dict get $circuit lines] 0]]
-    set defaults [lsearch -all -inline -glob $words *=*]
     if {"s" ni $ports} {lappend ports s}
-    lappend lines ".subckt bias $ports $defaults"
-    foreach line [lrange [dict get $circuit lines] 1 end] {
-        if {[lindex [regexp -inline {\S+} $line] 0] in $dropped} continue
-        lappend lines $line
-    }
-    lappend lines ".ends bias"
     set nodes [lmap port $ports {
         dict get {VBN vbn VDD vdd VSS 0 s s} $port
     }]
-    lappend lines "Xbias $nodes bias" "Vvdd vdd 0 0" "Vvbn vbn 0 0" "Vs s 0 $volts" \
-        .control "set numdgt=10" op "print i(vs)" .endc .end
-    return "[join $lines \n]\n"
+    op_deck $circuit "bias: s to VSS at $volts V, VDD, VBN and VSS at 0" $ports $nodes \
+        [list "Vvdd vdd 0 0" "Vvbn vbn 0 0" "Vs s 0 $volts"] {i(vs)} $dropped
 }
 
-# Current into s in A, from one op in its own folder
-proc ::bias_layout::run {folder name text} {
+# ngspice on one deck in its own folder: the run's output, deck and log
+proc ::bias_layout::simulate {folder name text} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts -nonewline $channel [::nersize::kit::spiceinit]
@@ -299,9 +313,26 @@ proc ::bias_layout::run {folder name text} {
             error "$deck: ngspice reports '[string trim $line]', see $log"
         }
     }
-    if {![regexp -line {^\s*i\(vs\)\s*=\s*(\S+)\s*$} $output -> current]
-            || ![string is double -strict $current] || $current == 0} {
-        error "$deck: ngspice printed no current into s, see $log"
+    dict create output $output deck $deck log $log
+}
+
+# A value that the run printed as 'name = value', or the empty string
+proc ::bias_layout::printed {run name} {
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name
+                && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+# Current into s in A, from one op in its own folder
+proc ::bias_layout::run {folder name text} {
+    set result [simulate $folder $name $text]
+    set current [printed $result i(vs)]
+    if {$current eq "" || $current == 0} {
+        error "[dict get $result deck]: ngspice printed no current into s, see [dict get $result log]"
     }
     return [expr {-$current}]
 }
@@ -320,11 +351,11 @@ proc ::bias_layout::measure {circuit folder tag} {
 
 # Geometry and the extraction file
 
-proc ::bias_layout::net_geometry {gds} {
+proc ::bias_layout::net_geometry {gds {net VBN}} {
     variable study
     if {![file isfile $gds] || ![file readable $gds]} {error "$gds cannot be read"}
     set script [file join $study net_geometry.py]
-    if {[catch {exec klayout -b -r $script -rd gds=$gds -rd net=VBN 2>@1} output]} {
+    if {[catch {exec klayout -b -r $script -rd gds=$gds -rd net=$net 2>@1} output]} {
         set message [lsearch -inline -glob [split $output \n] error:*]
         if {$message eq ""} {set message [string trim $output]}
         error "net_geometry.py: [regsub {^error: } $message {}]"
@@ -356,7 +387,7 @@ proc ::bias_layout::net_geometry {gds} {
             }
         }
     }
-    if {![dict size $layers]} {error "$gds: the tracer found no shapes of VBN"}
+    if {![dict size $layers]} {error "$gds: the tracer found no shapes of $net"}
     dict create layers $layers overlaps $overlaps
 }
 
@@ -469,13 +500,7 @@ proc ::bias_layout::write_report {path inputs rows resistor extracted hand} {
     lappend lines "## Inputs" "" "| Input | Path |" "|---|---|"
     foreach {name value} $inputs {lappend lines "| $name | `$value` |"}
 
-    lappend lines "" "## Results" ""
-    lappend lines "| Figure | Extracted | Hand | Difference | Verdict |" "|---|---:|---:|---:|---|"
-    foreach row $rows {
-        lassign $row figure unit value reference difference words
-        lappend lines [format "| %s (%s) | %s | %s | %+.2f %% | %s |" $figure $unit \
-            [display $unit $value] [display $unit $reference] $difference $words]
-    }
+    lappend lines "" "## Results" "" {*}[table_lines $rows]
 
     lappend lines "" "## Resistor" ""
     lappend lines "The hand values take each unit's w and l as Magic measured them in the extraction." \
@@ -580,15 +605,34 @@ proc ::bias_layout::write_report {path inputs rows resistor extracted hand} {
 }
 
 proc ::bias_layout::display {unit value} {
-    if {$unit eq "kOhm"} {return [kohm $value]}
+    switch -- $unit {
+        kOhm {return [kohm $value]}
+        % {return [format %.3f $value]}
+        "" {return [format %.5f $value]}
+    }
     return [ff $value]
+}
+
+# A figure with its unit, or alone if it is a plain ratio
+proc ::bias_layout::label {figure unit} {
+    expr {$unit eq "" ? $figure : "$figure ($unit)"}
+}
+
+proc ::bias_layout::table_lines {rows} {
+    set lines {"| Figure | Extracted | Hand | Difference | Verdict |" "|---|---:|---:|---:|---|"}
+    foreach row $rows {
+        lassign $row figure unit value reference difference words
+        lappend lines [format "| %s | %s | %s | %+.2f %% | %s |" [label $figure $unit] \
+            [display $unit $value] [display $unit $reference] $difference $words]
+    }
+    return $lines
 }
 
 proc ::bias_layout::print_table {rows} {
     puts [format "%-42s %10s %10s %11s  %s" figure extracted hand difference verdict]
     foreach row $rows {
         lassign $row figure unit value reference difference words
-        puts [format "%-42s %10s %10s %+9.2f %%  %s" "$figure ($unit)" \
+        puts [format "%-42s %10s %10s %+9.2f %%  %s" [label $figure $unit] \
             [display $unit $value] [display $unit $reference] $difference $words]
     }
 }
@@ -608,7 +652,7 @@ proc ::bias_layout::main {arguments} {
         require_net $circuit VSS
         require_net $circuit VBN
     }
-    set capacitance [vbn_capacitance $extracted]
+    set capacitance [net_capacitance $extracted VBN]
     set units [resistor_path $extracted]
     set hand_r [hand_resistance $units]
     set techfile [file join [::nersize::kit::root] libs.tech magic ihp-sg13g2-extract.tech]

@@ -132,8 +132,14 @@ def trace(path, wanted):
     names = [name for name, _, _ in CONDUCTORS]
     everything = {name: flat_layer(layout, top, layer, datatype).merged() for name, layer, datatype in CONDUCTORS}
     everything["GatPoly"] -= bodies
+
+    # The MIM lies between a bottom plate and its top plate and shields each from the other,
+    # so the walks meet it as a layer of no net. The coupling across it is the capacitor's own.
+    below_mim = names.index("Metal5") + 1
+    stack = names[:below_mim] + ["MIM"] + names[below_mim:]
+    everything["MIM"] = mim.merged()
     own = {}
-    others = {name: [] for name in names}
+    others = {name: [] for name in stack}
     for candidate in circuit.each_net():
         label = candidate.name or f"unnamed{candidate.cluster_id}"
         for name in names:
@@ -147,7 +153,8 @@ def trace(path, wanted):
 
     print(f"net {wanted}")
     overlaps = []
-    for position, name in enumerate(names):
+    for name in names:
+        position = stack.index(name)
         shapes = own.get(name, pya.Region())
         if shapes.is_empty():
             continue
@@ -156,11 +163,11 @@ def trace(path, wanted):
         perimeter = shapes.edges().outside_part(device)
 
         # Walk down the stack. The first conductor met shields the rest, and what is left sees the substrate.
-        open_area = walk(wiring, name, reversed(names[:position]), "below", everything, others, overlaps, dbu)
+        open_area = walk(wiring, name, reversed(stack[:position]), "below", everything, others, overlaps, dbu)
         well_area = open_area & nwell
 
         # and up the stack, where the first conductor above takes the coupling
-        walk(wiring, name, names[position + 1:], "above", everything, others, overlaps, dbu)
+        walk(wiring, name, stack[position + 1:], "above", everything, others, overlaps, dbu)
 
         print(f"layer {name} area={micron2(wiring, dbu):.4f} perimeter={micron(perimeter, dbu):.4f}"
               f" open_area={micron2(open_area, dbu):.4f} well_area={micron2(well_area, dbu):.4f}"

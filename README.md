@@ -27,6 +27,8 @@ make test       # set-up, netlists and the project's own tests
 | `make offset-parts` | each matched group's part of the two comparators' offsets at tt |
 | `make layout-mutants` | the layout library's tests on copies holding each survivor of its mutant draw |
 | `make bias-layout` | the bias cell's extracted resistor and VBN wiring capacitance against hand values |
+| `make timing-layout` | the timing cell's extracted R_T, rhigh share, divider, taps and tap wiring capacitances against hand values |
+| `make timing-splice` | the osc bench at tt on the block's schematic, as it is and with the extracted timing cell in place |
 | `make pictures` | the pictures of the laid-out cells in `docs/pictures/` |
 
 Each command installs the Debian packages it needs (`tools/setup`, as root) and builds what it uses into `build/`. The EDA tools (xschem, Magic, Netgen, ngspice, KLayout) and the IHP SG13G2 kit under `PDK_ROOT`, which the machine sets, come with the machine image. The Makefile always uses `PDK=ihp-sg13g2`, whatever the shell sets, and refuses any other kit. No file in HOME is read.

@@ -47,7 +47,9 @@ Without XM8 every .ic case stays below 2 mV of VBN, and both slow_cold ramps end
 
 ## Timing cell
 
-R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series (321.5 kOhm at tt), and C_T is one 35.7 um square cap_cmim (1.92 pF). The rhigh units hold R_T nearly constant over temperature (see Temperature and the rhigh share). The divider is eighteen 0.5u/240u units from VDD to VSS, six per segment, with VH after the sixth and VL after the twelfth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 488 kOhm, the six units on one side in parallel with the twelve on the other (2196 kOhm x 2/9 by hand).
+R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series (321.5 kOhm at tt), and C_T is four 17.825 um square cap_cmim in parallel (1.92 pF). The rhigh units hold R_T nearly constant over temperature (see Temperature and the rhigh share). The divider is thirty-six 0.5u/120u units from VDD to VSS, twelve per segment, with VH after the twelfth and VL after the twenty-fourth, so the three segments can be interleaved in the layout. It draws 1.5 uA at 3.3 V, and each tap sees 489 kOhm, the twelve units on one side in parallel with the twenty-four on the other (2199 kOhm x 2/9 by hand).
+
+C_T and the divider took these shapes with the timing cell's layout. The kit's Magic generator draws a cap_cmim of at most 30 um a side (it clips a larger one with only a warning, and the first drawing of the cell extracted a 30 um C_T), so C_T became four units whose area and edge give the one 35.7 um square's 1.917 pF to 0.02 %. The divider had eighteen 240 um units, which would have made the timing cell about 360 um wide against about 200 um for the cells above it. Halving the units adds eighteen unit ends, and the divider's resistance rises by 0.11 % (2196.3 to 2198.8 kOhm in `make timing-dc`), while the taps stay at 0.66667 and 0.33333. On the schematic at tt the osc bench (`signoff sim signoff/rc_oscillator.toml osc --corner tt --samples 0`) gave 1.0046 MHz, 49.50 % duty and 15.42 uA with the new divider and the single 35.7 um C_T, as in the tables below, and 1.0042 MHz, 49.51 % and 15.38 uA with the four units as well (the schematic half of `make timing-splice`). We have not traced why the four units take 0.25 % less current.
 
 Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 25 um squares of 0.94 pF each). Three equal capacitors divide exactly as the three equal segments do, so the taps follow VDD without a lag. Against the kicks each tap sees the capacitor to its own rail in parallel with the other two in series, 1.41 pF by hand. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
 
@@ -173,7 +175,7 @@ Each half-period is the time the ramp takes between its turning points plus the 
     T_high = RC ln((VDD - floor)/(VDD - VH)) + t_h
     T_low  = RC ln(peak/VL) + t_l
 
-R_T is eight rppd units of 72 um by 0.5 um and four rhigh units of 2.05 um by 0.5 um. The kit's rppd model widens each unit by 12 nm and adds 70 Ohm at each end, so an rppd unit is 260 Ohm/sq x 72/0.512 + 140 Ohm = 36.70 kOhm. The rhigh model narrows its unit by 80 nm and adds 160 Ohm at each end, so a unit is 1360 Ohm/sq x 2.05/0.42 + 320 Ohm = 6.958 kOhm, and R_T is 321.45 kOhm. `make timing-dc` prints this sum (`rt_hand.tcl`) beside the timing cell's DC study (`blocks/rc_oscillator/study/timing_dc.sp`), which gave 321.45 kOhm at tt, a divider of 2196.3 kOhm against 18 x 122.0 kOhm by the same sum, and tap ratios of 0.66667 and 0.33333. C_T is 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF. RC is then 616.2 ns.
+R_T is eight rppd units of 72 um by 0.5 um and four rhigh units of 2.05 um by 0.5 um. The kit's rppd model widens each unit by 12 nm and adds 70 Ohm at each end, so an rppd unit is 260 Ohm/sq x 72/0.512 + 140 Ohm = 36.70 kOhm. The rhigh model narrows its unit by 80 nm and adds 160 Ohm at each end, so a unit is 1360 Ohm/sq x 2.05/0.42 + 320 Ohm = 6.958 kOhm, and R_T is 321.45 kOhm. `make timing-dc` prints this sum (`rt_hand.tcl`) beside the timing cell's DC study (`blocks/rc_oscillator/study/timing_dc.sp`), which gave 321.45 kOhm at tt, a divider of 2196.3 kOhm against 18 x 122.0 kOhm by the same sum, and tap ratios of 0.66667 and 0.33333. C_T was then one 35.7 um square at 1.5 fF/um2 plus 0.04 fF/um of edge, 1.917 pF, and RC was 616.2 ns. The divider of thirty-six 120 um units gives 2198.8 kOhm against 36 x 61.08 kOhm, and the four 17.825 um units of C_T give 1.918 pF.
 
 The period bench (`blocks/rc_oscillator/study/period.sp`, `make period`) measures the loop delays and the ramp's turning points in one steady cycle at tt. It gives t_h = 26.7 ns and t_l = 37.4 ns, of which the comparators take 25.5 and 37.5 ns to their own outputs at VDD/2. The latch has flipped by then, because the slow comparator edge turns the set or reset device on well below VDD/2.
 
