@@ -139,7 +139,7 @@ The start-up deck of `docs/rc_oscillator.md` also runs on the extracted netlist,
 
 ![The timing cell](pictures/timing.png)
 
-The timing cell holds R_T, C_T and the threshold divider of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/timing.tcl`. It fills the lower tier of the block's floorplan, with the divider at the west end, C_T in the middle and R_T at the east end. Its GDS spans 254.19 by 42.81 um, and signoff gives its area as 10882 um2 and its wiring capacitance as 691.8 fF (`signoff run signoff/rc_oscillator.toml --only drc,lvs,pex` on the tree of COMMIT). Most of that capacitance is the resistor bodies' own, about 10 fF from each 120 um unit's inner net to the substrate. Like the other scripts it reads every size from the exported netlist, and it finds R_T, the three divider segments and C_T's units by their nets, so a resized unit or another unit count redraws the cell.
+The timing cell holds R_T, C_T and the threshold divider of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/timing.tcl`. It fills the lower tier of the block's floorplan, with the divider at the west end, C_T in the middle and R_T at the east end. Its GDS spans 254.19 by 42.81 um, and signoff gives its area as 10882 um2 and its wiring capacitance as 691.8 fF (`signoff run signoff/rc_oscillator.toml --only drc,lvs,pex` on the tree of 43e8b0a). Most of that capacitance is the resistor bodies' own, about 10 fF from each 120 um unit's inner net to the substrate. Like the other scripts it reads every size from the exported netlist, and it finds R_T, the three divider segments and C_T's units by their nets, so a resized unit or another unit count redraws the cell.
 
 The divider's 36 units of 0.5 by 120 um lie in one stack inside a p+ ring, 0.98 um apart, with a dummy on VSS below and above. The segments are interleaved h m l l m h, six times from the bottom (h from VDD to VH, m from VH to VL, l from VL to VSS), so all three share the stack's centroid and a gradient in sheet resistance moves neither tap to first order. Along each segment the joins alternate between the west and east ends. Two units that are neighbours in the stack are joined by Metal1 between their heads, as in a plain serpentine, and the others by a Metal2 track beside the heads, two tracks on each side (`interleaved_stack` and `draw_interleaved` in `layout/lib/interleave.tcl`). VDD enters on Metal2 at the west edge beside the lowest unit. VL leaves the second and third units and VH the top two, each on Metal3 up the west side and then east along the north edge, VH below VL so that VL can rise to its pin without crossing VH.
 
@@ -160,11 +160,13 @@ R_T sits at the top of the tier's east end in its own p+ ring. Its eight rppd un
 
 DRV is the only switching line in the cell. It runs 5.2 um from R1's head to the north edge, the nearest metal of RAMP lies 5.6 um from it (Metal1 to Metal1), and VH and VL end more than 30 um away. VH's and VL's lines run side by side along the north edge for 105 um, 0.7 um apart, which couples them by about 7 fF. Both are held by their capacitors, so a kick on one moves the other by about 0.5 % of it. RAMP's Metal4 pin line crosses VH's Metal3 line once, a 0.3 by 0.6 um overlap. Lines wider than 0.3 um on Metal1 and 0.39 um on Metal2 to Metal5 (the plates, the 0.6 um Metal4 drops and the 1 um straps) keep the kit's wide-line spacings, rules M1.e, M1.f and Mn.e, Mn.f of the kit's deck, which signoff's drc runs. Our own measurement of these rules is not built yet (layout:wide_metal in `signoff/pending`).
 
+`make layout` builds the cell as it does the others, and `make pictures` draws the picture above (`docs/pictures/timing.png`, a generated file).
+
 Magic's "rc" extraction serves this cell although it holds no transistor: signoff's pex passes with 173 wiring resistors, so the timing cell keeps the library's "rc" parasitics.
 
 ### Extracted against hand values
 
-`make timing-layout` extracts the cell with `signoff extract`, runs both netlists in one op at tt with VDD and DRV at 3.3 V and RAMP at 0 V, and sets the extracted figures against hand values (`blocks/rc_oscillator/study/timing_layout.tcl`, which shares its pieces with the bias cell's study). The figures are from `make timing-layout` on the tree of COMMIT.
+`make timing-layout` extracts the cell with `signoff extract`, runs both netlists in one op at tt with VDD and DRV at 3.3 V and RAMP at 0 V, and sets the extracted figures against hand values (`blocks/rc_oscillator/study/timing_layout.tcl`, which shares its pieces with the bias cell's study). The figures are from `make timing-layout` on the tree of 43e8b0a.
 
 | Figure | Extracted | Hand | Difference |
 |---|---|---|---|
@@ -189,7 +191,7 @@ So the resistances meet the 2 % target, and the three capacitances do not. Their
 
 ### The osc bench with the extracted cell
 
-`make timing-splice` runs the osc bench at tt on the block's schematic twice, once as it is and once in a copy of the tree whose block netlist has the extracted timing cell in place of the schematic one (`blocks/rc_oscillator/study/splice.tcl`). On the tree of COMMIT:
+`make timing-splice` runs the osc bench at tt on the block's schematic twice, once as it is and once in a copy of the tree whose block netlist has the extracted timing cell in place of the schematic one (`blocks/rc_oscillator/study/splice.tcl`). On the tree of 43e8b0a:
 
 | Figure at tt | Schematic | Extracted timing cell |
 |---|---|---|
