@@ -15,8 +15,10 @@ set segments [list \
     [list h [layout::series_chain $devices VDD VH] west] \
     [list m [lreverse [layout::series_chain $devices VH VL]] west] \
     [list l [layout::series_chain $devices VL VSS] west]]
+set per_segment [llength [lindex $segments 0 1]]
+if {$per_segment % 2} {error "the divider's segments hold $per_segment units each, and the pattern takes an even count"}
 set divider [layout::interleaved_stack divider rppd VSS $devices $segments \
-    [concat {*}[lrepeat 6 {h m l l m h}]]]
+    [concat {*}[lrepeat [expr {$per_segment / 2}] {h m l l m h}]]]
 lassign [dict get $divider size] divider_length divider_height
 set tracks [dict get $divider tracks]
 
@@ -38,7 +40,7 @@ set vh_y [layout::snap [expr {$ring_top + 1.2}]]
 set vl_y [layout::snap [expr {$vh_y + 1.0}]]
 set north [layout::snap [expr {$vl_y + 0.8}]]
 
-# the heads that leave the stack, found by net on the west side
+# a head found by its net, the first or a later one up the stack
 proc head {heads side net {which 0}} {
     set found [lsearch -all -inline -index 0 [dict get $heads $side] $net]
     if {[llength $found] <= $which} {error "no $side head on $net"}
@@ -162,11 +164,11 @@ set columns [expr {int(ceil(sqrt([llength $ct_units])))}]
 set rows [expr {[llength $ct_units] / $columns}]
 if {$columns * $rows != [llength $ct_units]} {error "[llength $ct_units] units of C_T make no full array"}
 set ct_shape [layout::capacitor_shapes [dict get $ct w] [dict get $ct l]]
-lassign [dict get $ct_shape top] tx0 - tx1
-lassign [dict get $ct_shape bottom] bx0 - bx1
-set ct_side [expr {($columns - 1) * ($tx1 - $tx0 + $layout::capacitor_gap) + $bx1 - $bx0}]
+lassign [dict get $ct_shape top] - ty0 - ty1
+lassign [dict get $ct_shape bottom] - by0 - by1
+set ct_height [expr {($rows - 1) * ($ty1 - $ty0 + $layout::capacitor_gap) + $by1 - $by0}]
 set ct_array [layout::capacitor_array ct [dict get $ct w] [dict get $ct l] $columns $rows \
-    [layout::snap [expr {$divider_east + $half_ring + 2.4}]] [layout::snap [expr {$capacitor_y - $ct_side / 2.0}]]]
+    [layout::snap [expr {$divider_east + $half_ring + 2.4}]] [layout::snap [expr {$capacitor_y - $ct_height / 2.0}]]]
 lassign [dict get $ct_array bottom] ct_x0 ct_y0 ct_x1 ct_y1
 set ct_x [layout::snap [expr {($ct_x0 + $ct_x1) / 2.0}]]
 foreach shift {-12 0 12} {

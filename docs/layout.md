@@ -139,7 +139,7 @@ The start-up deck of `docs/rc_oscillator.md` also runs on the extracted netlist,
 
 ![The timing cell](pictures/timing.png)
 
-The timing cell holds R_T, C_T and the threshold divider of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/timing.tcl`. It fills the lower tier of the block's floorplan, with the divider at the west end, C_T in the middle and R_T at the east end. Its GDS spans 254.19 by 42.81 um, and signoff gives its area as 10882 um2 and its wiring capacitance as 691.8 fF (`signoff run signoff/rc_oscillator.toml --only drc,lvs,pex` on the tree of 43e8b0a). Most of that capacitance is the resistor bodies' own, about 10 fF from each 120 um unit's inner net to the substrate. Like the other scripts it reads every size from the exported netlist, and it finds R_T, the three divider segments and C_T's units by their nets, so a resized unit or another unit count redraws the cell.
+The timing cell holds R_T, C_T and the threshold divider of `docs/rc_oscillator.md`, drawn by `blocks/rc_oscillator/layout/timing.tcl`. It fills the lower tier of the block's floorplan, with the divider at the west end, C_T in the middle and R_T at the east end. Its GDS spans 254.19 by 42.81 um, and signoff gives its area as 10882 um2 and its wiring capacitance as 691.8 fF (`signoff run signoff/rc_oscillator.toml --only drc,lvs,pex` on the tree of 43e8b0a). Most of that capacitance is the resistor bodies' own, about 10 fF from each 120 um unit's inner net to the substrate. Like the other scripts it reads every size from the exported netlist, and it finds R_T, the three divider segments and C_T's units by their nets, so a resized unit, another even count of divider units per segment or another count of C_T's units that fills a square or nearly square array redraws the cell.
 
 The divider's 36 units of 0.5 by 120 um lie in one stack inside a p+ ring, 0.98 um apart, with a dummy on VSS below and above. The segments are interleaved h m l l m h, six times from the bottom (h from VDD to VH, m from VH to VL, l from VL to VSS), so all three share the stack's centroid and a gradient in sheet resistance moves neither tap to first order. Along each segment the joins alternate between the west and east ends. Two units that are neighbours in the stack are joined by Metal1 between their heads, as in a plain serpentine, and the others by a Metal2 track beside the heads, two tracks on each side (`interleaved_stack` and `draw_interleaved` in `layout/lib/interleave.tcl`). VDD enters on Metal2 at the west edge beside the lowest unit. VL leaves the second and third units and VH the top two, each on Metal3 up the west side and then east along the north edge, VH below VL so that VL can rise to its pin without crossing VH.
 
