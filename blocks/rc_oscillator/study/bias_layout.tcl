@@ -5,13 +5,8 @@ namespace eval ::bias_layout {
     variable study [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $study .. .. ..]]
 
-    # rppd and rhigh at tt (resistors_mod.lib, cornerRES.lib): sheet resistance, width offset
-    # in um, end resistance in Ohm um for each end, and the part of it that postsim=1 takes off
-    # each end
-    variable kit {
-        rppd {rsh 260 dw 0.012 rz 35 rqrc 4.5}
-        rhigh {rsh 1360 dw -0.08 rz 80 rqrc 4.5}
-    }
+    source [file join $study kit_resistors.tcl]
+    variable kit $::kit_resistors
     variable resistor_kinds {rppd rhigh rsil}
 
     # conductor layers and the type names Magic's extraction file gives them

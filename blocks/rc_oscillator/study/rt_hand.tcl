@@ -7,13 +7,8 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 lappend auto_path [file join $root nersize]
 package require nersize
 
-# Kit values at the typical corner (resistors_mod.lib and cornerRES.lib of ihp-sg13g2):
-# sheet resistance, width offset (um), end resistance per um of width (Ohm um) for each of
-# the two ends, body tc1 and tc2, end tc1 and tc2.
-set kinds {
-    rppd  {rsh 260  dw 0.012 rz 35 tc1 170e-6  tc2 0.4e-6 tc1rc -950e-6  tc2rc 0}
-    rhigh {rsh 1360 dw -0.08 rz 80 tc1 -2300e-6 tc2 2.1e-6 tc1rc -2300e-6 tc2rc 2.1e-6}
-}
+source [file join [file dirname [info script]] kit_resistors.tcl]
+set kinds $::kit_resistors
 
 proc fail {message} {
     puts stderr "error: $message"
