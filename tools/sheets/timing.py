@@ -81,7 +81,7 @@ s.wire(col[1][-1]['M'], (X2, BOTTOM), (G2, BOTTOM), (G2, -320), (X3, -320), col[
 s.wire((X3, -320), (XC3, -320), (XC4, -320), (XP, -320))
 s.wire(col[2][-1]['M'], (X3, VSS))
 
-# capacitors across the three segments, so the taps follow VDD at once
+# capacitors across the three segments
 s.wire((XC4, -320), c4['c0'])
 s.wire(c4['c1'], (XC4, VSS))
 

@@ -51,7 +51,7 @@ R_T is eight rppd units of 0.5u/72u and four rhigh units of 0.5u/2.05u in series
 
 C_T and the divider took these shapes with the timing cell's layout. The kit's Magic generator draws a cap_cmim of at most 30 um a side (it clips a larger one with only a warning, and the first drawing of the cell extracted a 30 um C_T), so C_T became four units whose area and edge give the one 35.7 um square's 1.917 pF to 0.02 %. The divider had eighteen 240 um units, which would have made the timing cell about 360 um wide against about 200 um for the cells above it. Halving the units adds eighteen unit ends, and the divider's resistance rises by 0.11 % (2196.3 to 2198.8 kOhm in `make timing-dc`), while the taps stay at 0.66667 and 0.33333. On the schematic at tt the osc bench (`signoff sim signoff/rc_oscillator.toml osc --corner tt --samples 0`) gave 1.0046 MHz, 49.50 % duty and 15.42 uA with the new divider and the single 35.7 um C_T, as in the tables below, and 1.0042 MHz, 49.51 % and 15.38 uA with the four units as well (the schematic half of `make timing-splice`). We have not traced why the four units take 0.25 % less current.
 
-Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 25 um squares of 0.94 pF each). Three equal capacitors divide exactly as the three equal segments do, so the taps follow VDD without a lag. Against the kicks each tap sees the capacitor to its own rail in parallel with the other two in series, 1.41 pF by hand. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
+Two effects move a tap away from its fraction of VDD at that impedance. A plain RC divider lags the supply ramp, and in a trial with 1 pF from each tap to VSS the edges bench still found VH 22 mV and VL 15 mV low at the first decision after the third output edge, at tt. The comparators also kick their taps at every edge, because the input pair's gate charge moves with the tail (an earlier probe of a 267 kOhm, 0.2 pF tap saw VH jump by 7.6 mV against the decision). So each segment has its own capacitor across it (XC2 to XC4, 25 um squares of 0.94 pF each). Three equal capacitors divide as the three equal segments do. Each rppd unit, though, has its own capacitance to the substrate on the divider's inner nodes, so the taps still lag a fast change of VDD, and the first period after power-up or after a fast supply step is off its steady value. Against the kicks each tap sees the capacitor to its own rail in parallel with the other two in series, 1.41 pF by hand. Larger capacitors made it worse again in trials (30 um squares gave 4.9 mV at tt), because the kicks then decay too slowly between decisions.
 
 The edges bench (`blocks/rc_oscillator/benches/edges.sp`) checks both effects at every corner. It counts the rising edges of `set` and `rst` through 0.3 V over the same whole cycles as the osc bench, so a runt that never reaches VDD/2 is counted too, and it reads each threshold where the ramp first crosses it after the third output edge.
 
